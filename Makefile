@@ -1,0 +1,35 @@
+# gazlet build, sign-off and tests
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all install layouts signoff test clean
+
+all: signoff
+
+# Install the package and its Python dependencies once
+install: build/.installed
+
+build/.installed: pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	mkdir -p build
+	touch $@
+
+# Build only: layouts, schematics and bench decks, never sign-off
+layouts: install
+	$(PYTHON) -m gazlet.build --out build
+
+# Sign off every configuration, and fail when any of them fails
+signoff: layouts
+	@status=0; \
+	for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	exit $$status
+
+test: install
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

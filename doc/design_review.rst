@@ -1,0 +1,244 @@
+Design review table
+===================
+
+This table lists each fault found in the gazlet plan, the change made for it
+and the test or run that must show the change works. Read it before you build
+or change the readout channel or the auto-zeroed OTA, and add the named test
+with the part it guards.
+
+The first section covers the design review of the first plan. The second
+covers the four cases of issue 6, which were run as short behavioural studies
+under ``studies/review/``.
+
+The channel and the OTA are not built yet, so none of their benches exists. A
+row whose test is not written names the part that will carry it and, where the
+locked pending list has one, its pending key. The rule for each unbuilt part
+belongs in that part's description until the part is built.
+
+Findings on the first plan
+--------------------------
+
+A serious finding breaks a locked limit, lets a figure pass on a failing
+circuit, or keeps signoff from ending within its CI time. A minor finding misses a budget by a small margin or fails a
+row through the way it is printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - The first plan fed ``blr`` to the shaper's inverting input from a
+       Miller integrator of ``out``, which made the baseline loop positive
+       feedback with a right-half-plane pole near 860 Hz. A 1 mV baseline
+       error ran to a rail in 1 to 6 ms, while the operating point and
+       ``.noise`` looked normal.
+     - serious
+     - The BLR is a transconductance integrator. ``out`` drives the OTA's
+       non-inverting input, ``vref`` its inverting input, and the output
+       current charges a grounded Cblr, so the loop is negative at every
+       frequency.
+     - The channel start-up test from 20 mV off for at least 5 ms at three
+       corners (``gazlet:check:startup``) and the channel's baseline bench.
+       Neither is built yet.
+   * - S2
+     - With ``pre`` on the shaper's non-inverting input, both shaper inputs
+       followed ``pre`` from 0.55 V at rest to 1.05 to 1.33 V at 100 fC. No
+       input pair kept that range, so the 50 and 100 fC points overloaded the
+       shaper at every corner.
+     - serious
+     - ``pre`` reaches the shaper's inverting node through Cc, and the
+       non-inverting input sits at ``vref``, about 1.1 V. Pulses at ``out`` go
+       negative. Case 1 of issue 6 shows that this coupling turns the shaper
+       into a differentiator, so the fix is open again.
+     - The channel's linearity bench from 1 to 100 fC at three corners, and
+       the crossings with 100 fC at ss/−20 °C and ff/85 °C
+       (``gazlet:crossings``). Neither is built yet.
+   * - S3
+     - The idle half's output sat 20 to 50 mV from ``blr`` and shared charge
+       with it at every ping-pong swap. ``out`` stepped by 2 to 7 mV each half
+       period, and the pulse and pileup benches passed only while their pulses
+       missed the swaps.
+     - serious
+     - The idle half's output is precharged to the active output before the
+       swap, and ``blr`` is low-passed with 5 to 10 µs. The ripple row
+       ``baseline.ripple_mv_pp`` joins the locked channel limits, and the pulse
+       and pileup benches put their pulse just after a swap.
+     - The ripple row at three corners, and the pulse and pileup benches with
+       the swap-aligned pulse. The channel benches are not built yet.
+   * - S4
+     - The active half's hold node has no driven DC path, so the operating
+       point leaves it near 0 V and the baseline starts tens of mV off. A cold
+       sample needs 2 to 6 ms of simulated time, about 20 to 60 s extracted, and
+       ``.ic`` on inner nets does not survive the opened-switch layout fault.
+     - serious
+     - A bench-only servo on the labelled ``blr`` net holds ``out`` at
+       ``vref`` while both halves auto-zero, then lets go. The final baseline
+       is extrapolated from three windows of whole clock periods. Benches use
+       only top-cell labels, every run sets its maximum time step, and one
+       extracted sample is timed at ss_hot before the sample plan is fixed.
+     - One tt sample run to full settling, which must agree with the
+       extrapolated figure within 0.05 mV. It belongs to the channel's
+       baseline bench, not built yet.
+   * - S5
+     - A fault that fails a spec row simulates the whole row again on one core
+       of two. The two nominal offset rows and one offset fault would take 40
+       minutes, and the switch-open fault aimed at the channel offset row
+       would take 40 to 130 minutes alone. A fault build that calls ``make`` could also
+       recurse into ``signoff``.
+     - serious
+     - The switch-open fault is planted on the switch's output side, where
+       azota LVS, the azota offset row and channel LVS catch it in CI. Its
+       channel offset entry runs only with ``--release``, as the configuration
+       and the pending list say. Fault builds call build-only targets, and the
+       CI time estimate is replaced by measured times with 25 % margin.
+     - The ``faults`` check of ``signoff run`` in CI, and the measured CI time
+       table in ``doc/``. Both wait for the OTA and the channel.
+   * - S6
+     - The first input device, nfet 300/0.15 µm at 60 µA, gave 1031 to 1064 e-
+       with Rf at ss/85 °C. That left 555 to 614 e- for the rest of the
+       channel, which needs 600 to 700 e-. A formula with γ = 2/3 and no 1/f
+       term gave 645 e- against 901 e- simulated at tt, outside its own 30 %.
+     - serious
+     - The input branch runs at 100 to 120 µA and the device is sized at
+       ss/85 °C for a whole-channel ENC of 1000 e- or less. The ENC formula
+       takes γ and the 1/f coefficient from the gm/ID tables at 10 MHz and
+       1 kHz, and includes the load, Rf and kT/C.
+     - The channel's noise bench at three corners and the ENC formula check
+       within 30 % at tt (``gazlet:check:enc``), with the sizing module
+       (``gazlet:sizing``). None is built yet.
+   * - S7
+     - The loop forces the mean integrator current to zero, so a net switch
+       charge q per clock period becomes a fixed input offset q·f_clk/g_int.
+       In the first plan a 60/40 to 70/30 split of a minimum switch's charge
+       gave 0.6 to 1.2 mV. The OTA's own bench has no integrator and would
+       not see it.
+     - serious
+     - The term is budgeted at 0.2 mV or less through the clock frequency
+       (20 kHz), the switch sizes and their dummies, and is read from a
+       mismatch-free channel run at each corner.
+     - The channel offset row at three corners, with the mismatch-free figure
+       printed beside it. The channel is not built yet.
+   * - M1
+     - The pileup budget took the area of a CR-RC pulse as τ times its peak
+       instead of e·τ. At a 2 kHz BLR corner a 3 fC pulse after 100 fC
+       changed by 3.4 %.
+     - minor
+     - The BLR corner is bounded at 600 Hz at every corner, which leaves 1 %
+       on a 3 fC pulse.
+     - The channel's pileup bench at three corners, not built yet.
+   * - M2
+     - With ``vref`` at the top of its first range, 0.7 V, the OTA's pfet
+       input pair kept only 56 to 72 mV of tail headroom at ff/−20 °C.
+     - minor
+     - ``vref`` moves to about 1.1 V with the new shaper. The OTA input pair
+       sets its range, and both ends are run in the crossings.
+     - The crossings (``gazlet:crossings``), not run yet.
+   * - M3
+     - ``signoff`` judges every value printed under a name, so a noise sweep
+       that printed ``enc_e`` at 0, 5 and 10 pF would fail on the 10 pF value
+       of about 1500 e-.
+     - minor
+     - ``enc_e`` is printed at 5 pF only, and the other points as
+       ``enc_0pf_e`` and ``enc_10pf_e``.
+     - The channel's noise bench, not built yet.
+   * - C1
+     - One report found 5 to 7 s of model loading in every ngspice run. That
+       holds for ``.lib libs.tech/combined/sky130.lib.spice`` only. ``signoff``
+       includes the ``combined/continuous`` files, and its runs start in about
+       0.3 s.
+     - the claim did not hold
+     - No design change. The project's own ngspice runs include the same
+       model files as ``signoff``.
+     - The measured CI time table in ``doc/``, written once the blocks exist.
+   * - F1
+     - Found while fixing the plan. The 600 Hz BLR bound, with Cblr of 5 to
+       10 pF and Rs/Rb of 0.01 to 0.1, holds g_int between about 0.2 and
+       2 µS. That needs a weak-inversion pair at tens of nA or a current
+       attenuator, and it slows each half's nulling loop, whose time constant
+       is Chold/gm_null.
+     - design constraint
+     - The plan states both limits. One auto-zero phase holds at least five
+       nulling time constants.
+     - The OTA offset row and the channel offset and ripple rows. None is
+       built yet.
+
+Cases of issue 6
+----------------
+
+Each case of issue 6 was run as one study of the plan's arithmetic, with ideal
+elements. All four held for the plan. ``studies/review/README.rst`` says how to
+run each study and lists everything it printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 30 38
+
+   * - case
+     - failing case
+     - study and figure
+     - rule for the unbuilt part
+   * - 1
+     - Cc into Rs parallel to Cs is a high-pass, so the shaper differentiates
+       ``pre`` instead of integrating it. A charge gives a fast step and a
+       swing past the baseline, and only the amplifier bandwidth limits the
+       white series noise.
+     - ``case1_shaper_shape.cir`` printed a peak factor of 0.992 against the
+       expected 1/e, and 13.5 % undershoot. With a 7 ns pole the series ENC is
+       1.84 times the ideal CR-RC value, so the plan's 920 e- of series noise
+       becomes 1693 e-. The gain is 12.4 mV/fC with ideal amplifiers against
+       the 4 to 6 mV/fC limit.
+     - The channel's shaper integrates ``pre``. From ``pre`` to ``out`` it is a
+       DC-coupled low-pass of time constant τs, so that the only high-pass
+       sections in the signal path are Rf·Cf and the BLR. A coupling resistor
+       Rc carries a standing current from the rest level of ``pre``
+       (0.475 to 0.640 V over the crossings) to ``vref``, which a replica of
+       that level cancels. The noise of Rc and of the replica goes into the ENC
+       budget. The channel's pulse and noise benches carry it.
+   * - 2
+     - Rb hangs straight on Cblr, so at DC the whole OTA current flows through
+       Rb into the summing node. The loop gain is g_int·Rs = 0.6 whatever Rb
+       is, and the shaper's offset reaches ``out`` divided by only 1.6.
+     - ``case2_blr_dc_loop.cir`` printed 1.874 mV at ``out`` for a 3 mV shaper
+       offset. An ideal unity buffer between Cblr and the filter brings it to
+       0.00016 mV. With the OTA at its locked 60 dB the buffered loop still
+       leaves 0.284 mV.
+     - A buffer with a MOS gate input drives the BLR filter and Rb from Cblr.
+       Its current goes into the power table, and its range covers ``vref``
+       plus or minus Rb/Rs times the largest shaper offset. The description
+       states the DC loop gain A·Rs/(Rb + Rfilter), with A the OTA's gain into
+       Cblr. Keep it at 100 or more, so that a 3 mV shaper offset leaves less
+       than 0.03 mV. A 60 dB OTA reaches that only with Rs/(Rb + Rfilter) of
+       0.1 or more. The channel's baseline bench carries it.
+   * - 3
+     - ngspice gives the res_xhigh_po body of Rs no thermal noise, and its
+       bench source cannot be placed because Rs ends on the unlabelled summing
+       node. The noise bench misses sqrt(kT/Cs) at ``out``, and the ENC
+       formula lists Rf but not Rs.
+     - ``case3_rs_noise.cir`` printed 222.3 µV for Rs at 85 °C, which is
+       278 e- at 5 mV/fC. A channel that reads 1180 e- without it is at
+       1212 e-, above the 1200 e- limit. An Rc of 120 kΩ on the same node, as
+       in case 1, raises the two resistors to 519 e-.
+     - Label the shaper's summing node and the BLR filter node in the top
+       cell, and give every res_xhigh_po body on them its 4kT/R bench source.
+       The ENC formula carries kT/Cs·(1 + Rs/Rc + Rs/Rb), and Cs is sized
+       with that term inside the 1000 e- target. The channel's noise bench and
+       the ENC formula check carry it.
+   * - 4
+     - No OTA bench is defined. A whole-period average, reused from the
+       channel, lets opposite offsets of the two halves cancel, while a user
+       of the OTA alone sees each half's offset in its own phase.
+     - ``case4_half_offsets.py`` (seed 6, 40 samples, 0.4 mV rms per half)
+       printed 0.0797 mV² for the period average, which passes the 0.09 mV²
+       limit, and 0.1466 mV² for the mean of the halves' squares, which
+       fails. Of 1000 further rows, 75 % pass the first way and 0.1 % the
+       second.
+     - The OTA's offset bench measures each half's input-referred offset in
+       its own active phase after settling, and prints ``offset_sq_mv2`` as
+       the mean of the two squares. The channel keeps its whole-period
+       average, because the BLR integrates both halves, and its ripple row
+       sees the step between them. The OTA's offset bench carries it.

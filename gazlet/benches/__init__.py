@@ -1,0 +1,1 @@
+"""Bench decks written from the grid"""

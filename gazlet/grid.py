@@ -1,0 +1,46 @@
+"""Signed-off parameter grid"""
+
+from gazlet.primitives import guardring, mos
+from gazlet.primitives.guardring import RingCell
+from gazlet.primitives.mos import MosArray
+
+# MOS finger arrays, three points of each type
+MOS = [
+    MosArray("gazlet_nfet_w1_l0p15_f1", "n", 1.0, 0.15, 1),
+    MosArray("gazlet_nfet_w1_l0p5_f4_dummies", "n", 1.0, 0.5, 4, dummies=True),
+    MosArray("gazlet_nfet_w2_l1_f8", "n", 2.0, 1.0, 8, gate_side="bottom"),
+    MosArray("gazlet_pfet_w1_l0p15_f1", "p", 1.0, 0.15, 1),
+    MosArray("gazlet_pfet_w1_l0p5_f4_dummies", "p", 1.0, 0.5, 4, dummies=True),
+    MosArray("gazlet_pfet_w2_l1_f8", "p", 2.0, 1.0, 8, gate_side="bottom"),
+]
+
+# Guard rings, two points of each kind, each around one small array
+RINGS = [
+    RingCell("gazlet_ptap_ring_w0p41", "ptap", 0.41, 0.36,
+             MosArray("gazlet_ptap_ring_w0p41_device", "n", 1.0, 0.15, 1, tap=False)),
+    RingCell("gazlet_ptap_ring_w0p8", "ptap", 0.8, 0.5,
+             MosArray("gazlet_ptap_ring_w0p8_device", "n", 2.0, 0.5, 2, tap=False), margin=0.5),
+    RingCell("gazlet_nwell_ring_w0p48", "nwell", 0.48, 0.36,
+             MosArray("gazlet_nwell_ring_w0p48_device", "n", 1.0, 0.15, 1)),
+    RingCell("gazlet_nwell_ring_w1", "nwell", 1.0, 0.6,
+             MosArray("gazlet_nwell_ring_w1_device", "n", 2.0, 0.5, 2), margin=0.5),
+]
+
+# Drawing and schematic functions of each cell kind
+WRITERS = {
+    MosArray: (mos.draw, mos.schematic),
+    RingCell: (guardring.draw, guardring.schematic),
+}
+
+
+def cells():
+    """Return every signed-off grid cell in the order of signoff/primitives.toml."""
+    return [*MOS, *RINGS]
+
+
+def draw(cell):
+    return WRITERS[type(cell)][0](cell)
+
+
+def schematic(cell):
+    return WRITERS[type(cell)][1](cell)

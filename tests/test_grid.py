@@ -1,0 +1,52 @@
+"""Grid, schematic and layout agreement tests"""
+
+import re
+import tomllib
+
+import klayout.db as db
+import pytest
+
+from gazlet import grid
+
+CELLS = grid.cells()
+
+
+def gate_count(drawing):
+    """Count the channels that the layout draws: poly over diffusion, each merged piece once."""
+    drawing.merge()
+    poly = db.Region(drawing.cell.shapes(drawing.layer("poly")))
+    diff = db.Region(drawing.cell.shapes(drawing.layer("diff")))
+    return len(list((poly & diff).merged().each()))
+
+
+def schematic_count(text):
+    return len(re.findall(r"^X\S* .* sky130_fd_pr__[np]fet_01v8 ", text, re.M))
+
+
+@pytest.mark.parametrize("cell", CELLS, ids=[cell.name for cell in CELLS])
+def test_schematic_and_layout_agree_on_device_count(cell):
+    drawn = gate_count(grid.draw(cell))
+    written = schematic_count(grid.schematic(cell))
+    print(f"{cell.name}: {drawn} drawn, {written} written")
+    assert drawn == written == cell.devices
+
+
+def test_configuration_lists_the_grid(root):
+    configuration = tomllib.loads((root / "signoff/primitives.toml").read_text())
+    assert configuration["library"]["cells"] == [cell.name for cell in CELLS]
+
+
+def test_grid_meets_the_issue_points():
+    arrays = grid.MOS
+    for device_type in ("n", "p"):
+        points = [array for array in arrays if array.type == device_type]
+        assert any(a.l == 0.15 and a.fingers == 1 for a in points)
+        assert any(a.l == 0.5 and a.fingers == 4 and a.dummies for a in points)
+        assert any(a.l == 1.0 and a.fingers == 8 and a.w >= 2.0 for a in points)
+    for kind in ("ptap", "nwell"):
+        assert len([ring for ring in grid.RINGS if ring.ring_kind == kind]) >= 2
+
+
+def test_names_are_unique():
+    names = [cell.name for cell in CELLS] + [ring.device.name for ring in grid.RINGS]
+    assert len(names) == len(set(names))

@@ -1,0 +1,93 @@
+"""MOS finger array tests"""
+
+import re
+
+import pytest
+
+from gazlet.primitives import mos
+from gazlet.primitives.checks import ParameterError
+from gazlet.primitives.mos import MosArray
+
+
+def array(**changes):
+    values = dict(name="test_array", type="n", w=1.0, l=0.15, fingers=2)
+    values.update(changes)
+    return MosArray(**values)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("w", 0.415), ("w", 100.005),
+    ("l", 0.145), ("l", 20.005),
+    ("fingers", 0), ("fingers", 65),
+])
+def test_just_past_each_limit_names_parameter_and_range(name, value):
+    with pytest.raises(ParameterError, match=rf"^{name} must lie from \S+ to \S+"):
+        array(**{name: value})
+
+
+@pytest.mark.parametrize("name, value", [("w", 0.42), ("w", 100.0), ("l", 0.15), ("l", 20.0),
+                                         ("fingers", 1), ("fingers", 64)])
+def test_each_limit_itself_is_legal(name, value):
+    array(**{name: value})
+
+
+def test_unknown_type_names_the_choices():
+    with pytest.raises(ParameterError, match="type must be one of 'n', 'p'"):
+        array(type="q")
+
+
+def test_wrong_kit_is_refused():
+    with pytest.raises(ParameterError, match="kit must be 'sky130'.*'nokit'"):
+        array(kit="nokit")
+
+
+def test_fingers_must_be_whole():
+    with pytest.raises(ParameterError, match="fingers must be a whole number"):
+        array(fingers=2.0)
+
+
+def test_odd_fingers_with_dummies_are_refused():
+    with pytest.raises(ParameterError, match="even"):
+        array(fingers=3, dummies=True)
+
+
+def test_off_grid_width_is_refused():
+    with pytest.raises(ParameterError, match="grid"):
+        array(w=1.0001)
+
+
+def test_unknown_gate_side_is_refused():
+    with pytest.raises(ParameterError, match="gate_side"):
+        array(gate_side="left")
+
+
+def test_missing_parameter_is_refused():
+    with pytest.raises(TypeError):
+        MosArray("test_array", "n", 1.0, 0.15)
+
+
+def test_schematic_alternates_drain_and_source():
+    text = mos.schematic(array(fingers=3))
+    rows = [line.split()[:4] for line in text.splitlines() if line.startswith("XM")]
+    assert rows == [["XM1", "D", "G", "S"], ["XM2", "S", "G", "D"], ["XM3", "D", "G", "S"]]
+
+
+def test_schematic_writes_dummies_shorted_to_source():
+    text = mos.schematic(array(fingers=4, dummies=True))
+    dummies = [line.split() for line in text.splitlines() if line.startswith("XDUMMY")]
+    assert len(dummies) == 2
+    assert all(words[1:4] == ["S", "S", "S"] for words in dummies)
+
+
+def test_pfet_schematic_uses_pfet_model():
+    text = mos.schematic(array(type="p"))
+    assert re.search(r"sky130_fd_pr__pfet_01v8 W=1 L=0.15", text)
+
+
+def test_bottom_gate_strap_lies_below_the_diffusion():
+    top = mos.draw(array(gate_side="top"))
+    bottom = mos.draw(array(gate_side="bottom"))
+    for drawing, above in ((top, True), (bottom, False)):
+        diff = drawing.extent(["diff"])
+        strap = drawing.extent(["npc"])
+        assert (strap.bottom >= diff.top) if above else (strap.top <= diff.bottom)

@@ -1,0 +1,60 @@
+# gazlet
+
+gazlet is a Python package that draws SKY130 analog blocks from its own parameterised layout primitives. Each primitive is a Python function that draws a klayout.db cell and, from the same parameters but separate code, writes the matching SPICE subcircuit. Product chips take the signed-off cells from this library instead of redrawing them for every tapeout.
+
+The first release holds the primitives, a charge readout channel for capacitive sensors and the ping-pong auto-zeroed OTA of its baseline restorer. This version draws the first primitives: the MOS finger array for nfet_01v8 and pfet_01v8, and the p-tap and n-well guard rings. `doc/primitives.rst` describes them.
+
+## What you need
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the benches at three corners |
+| Python 3.11 with pip | the package, its tests and the layout generators |
+| ngspice 45, Magic, netgen, KLayout | run by `signoff` |
+| the sky130A kit under `$PDK_ROOT` | device models and rule decks |
+
+`signoff` is a tool the project needs but does not hold. Its last line gives the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+## Build and sign off
+
+On a fresh machine these two commands do all the set-up and run everything:
+
+```sh
+make        # install what is missing, build every layout and netlist, run signoff on each configuration
+make test   # run the tests
+```
+
+`make layouts` only builds. It writes the GDS of every grid cell to `build/gds/`, its schematic to `build/spice/` and the bench decks to `build/bench/`. `make signoff` builds, then runs `signoff run` on each configuration in `signoff/`. Each run leaves its report in `build/signoff/NAME/report.json`.
+
+## Configurations
+
+| configuration | what it signs off |
+|---|---|
+| `signoff/primitives.toml` | every primitive grid cell: DRC, LVS, extraction and one bench per primitive kind |
+| `signoff/azota.toml` | the auto-zeroed OTA, not drawn yet |
+| `signoff/channel.toml` | the readout channel, not drawn yet |
+
+Each configuration includes its locked limits file, `signoff/NAME.limits.toml`, which is a copy of the project's specification and is never edited here. `signoff/pending` lists every row, cell and fault that is not met or not built yet, with its reason. CI prints it at the end of every run.
+
+## Repository layout
+
+| path | holds |
+|---|---|
+| `gazlet/tech.py` | layer numbers and the rule values the generators need |
+| `gazlet/layout/` | rectangles on the 5 nm grid, contact and via stacks, pins |
+| `gazlet/primitives/` | one module per primitive and the parameter checks |
+| `gazlet/grid.py` | the signed-off grid of primitive cells |
+| `gazlet/benches/` | bench decks written for the grid |
+| `gazlet/build.py` | writes every layout, schematic and bench deck |
+| `signoff/` | configurations, locked limits and the pending list |
+| `tests/` | pytest |
+| `studies/review/` | behavioural studies of the plan's review cases |
+| `doc/` | user guide and the design review table |
+
+## CI
+
+`.ci/run` installs the Python dependencies, builds, runs `make test`, runs `signoff run` on every configuration and prints `signoff/pending`. It fails when any step or any `signoff run` fails. Run it on a fresh clone with an empty home folder:
+
+```sh
+clone=$(mktemp -d) && git clone . "$clone" && cd "$clone" && HOME=$(mktemp -d) bash .ci/run
+```
