@@ -49,7 +49,7 @@ source bus is the body contact.
      - width of each finger
    * - ``l``
      - 0.15 to 20 µm
-     - gate length. Under 0.27 µm it must be a multiple of 10 nm.
+     - gate length, a multiple of 10 nm
    * - ``fingers``
      - 1 to 64
      - number of active fingers

@@ -56,6 +56,16 @@ def test_off_grid_width_is_refused():
         array(w=1.0001)
 
 
+def test_odd_gate_length_is_refused():
+    with pytest.raises(ParameterError, match="multiple of 10 nm"):
+        array(l=0.155)
+
+
+def test_long_gate_lengths_draw_on_the_grid():
+    for length in (0.27, 0.51, 1.23):
+        mos.draw(array(l=length, fingers=2, dummies=True))
+
+
 def test_unknown_gate_side_is_refused():
     with pytest.raises(ParameterError, match="gate_side"):
         array(gate_side="left")

@@ -67,9 +67,9 @@ class MosArray:
                 snap(getattr(self, name))
             except ValueError as error:
                 raise ParameterError(f"{name} = {getattr(self, name)} um is off the {tech.GRID_NM} nm grid") from error
-        if snap(self.l) % (2 * tech.GRID_NM) and snap(self.l) < PAD_WIDTH:
-            raise ParameterError(f"l under {PAD_WIDTH / 1000} um must be a multiple of {2 * tech.GRID_NM} nm, "
-                                 f"so that the gate contact pad stays on the grid, not {self.l}")
+        if snap(self.l) % (2 * tech.GRID_NM):
+            raise ParameterError(f"l must be a multiple of {2 * tech.GRID_NM} nm, so that the gate centre "
+                                 f"and its contacts stay on the grid, not {self.l}")
 
     @property
     def model(self):
