@@ -232,10 +232,10 @@ run each study and lists everything it printed.
      - No OTA bench is defined. A whole-period average, reused from the
        channel, lets opposite offsets of the two halves cancel, while a user
        of the OTA alone sees each half's offset in its own phase.
-     - ``case4_half_offsets.py`` (seed 6, 40 samples, 0.4 mV rms per half)
-       printed 0.0797 mV² for the period average, which passes the 0.09 mV²
-       limit, and 0.1466 mV² for the mean of the halves' squares, which
-       fails. Of 1000 further rows, 75 % pass the first way and 0.1 % the
+     - ``case4_half_offsets.py`` (seed 1, 40 samples, 0.4 mV rms per half)
+       printed 0.0666 mV² for the period average, which passes the 0.09 mV²
+       limit, and 0.1140 mV² for the mean of the halves' squares, which
+       fails. Of 1000 further rows, 73 % pass the first way and none the
        second.
      - The OTA's offset bench measures each half's input-referred offset in
        its own active phase after settling, and prints ``offset_sq_mv2`` as

@@ -51,6 +51,32 @@ def test_stack_draws_every_level_up_to_met4():
     assert top.width >= 300
 
 
+def test_stack_from_poly_draws_its_pad_and_npc():
+    drawing = Drawing("poly_stack")
+    stack(drawing, "poly", "met2", Box(0, 0, 170, 170))
+    pad = drawing.extent(["poly"])
+    licon = drawing.extent(["licon"])
+    assert licon.left - pad.left >= 80 and pad.top - licon.top >= 80
+    assert "npc" in drawing.boxes and "via1" in drawing.boxes
+
+
+def test_stack_from_tap_ends_on_li():
+    drawing = Drawing("tap_stack")
+    top = stack(drawing, "tap", "li", Box(0, 0, 170, 170))
+    assert "mcon" not in drawing.boxes
+    assert top.width >= 170
+
+
 def test_stack_refuses_downward_run():
     with pytest.raises(ValueError, match="upward"):
         stack(Drawing("down"), "met2", "met1", Box(0, 0, 400, 400))
+
+
+def test_stack_refuses_unknown_layer():
+    with pytest.raises(ValueError, match="upward"):
+        stack(Drawing("unknown"), "met1", "met9", Box(0, 0, 400, 400))
+
+
+def test_stack_refuses_empty_run():
+    with pytest.raises(ValueError, match="draws nothing"):
+        stack(Drawing("empty"), "met2", "met2", Box(0, 0, 400, 400))

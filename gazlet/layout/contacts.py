@@ -22,10 +22,21 @@ ENCLOSURE = {
     "via3": (RULES["met3_via3_enclosure_end"], RULES["met4_via3_enclosure"]),
 }
 
+# Minimum area of each metal
+MIN_AREAS = {name: RULES.get(f"{name}_min_area_nm2", 0) for name in ("li", "met1", "met2", "met3", "met4")}
+
+# Enclosure of a licon by the layer it contacts, on all four sides
+CONTACTED = {
+    "diff": RULES["licon_diff_enclosure_end"],
+    "tap": RULES["licon_tap_enclosure"],
+    "poly": RULES["licon_poly_enclosure_end"],
+}
+
 # Metal order from li up
 METALS = ["li", "met1", "met2", "met3", "met4"]
 CUTS = {"met1": "mcon", "met2": "via1", "met3": "via2", "met4": "via3"}
-WIDTHS = {"li": RULES["li_width"], "met1": RULES["met1_width"], "met2": RULES["met2_width"],
+WIDTHS = {"diff": RULES["diff_width"], "tap": RULES["diff_width"], "poly": RULES["poly_width"],
+          "li": RULES["li_width"], "met1": RULES["met1_width"], "met2": RULES["met2_width"],
           "met3": RULES["met3_width"], "met4": RULES["met4_width"]}
 
 
@@ -62,15 +73,29 @@ def up_to_grid(nanometres):
 
 
 def stack(drawing, bottom, top, box):
-    """Draw cuts and metals from one metal up to another, each cut array centred in box.
+    """Draw cuts and metals from one layer up to a metal, each cut array centred in box.
 
-    Every metal encloses its cuts by the larger of its two enclosure rules on all sides, so that the
-    rules on pairs of adjacent edges hold in any orientation. Return the box of the top metal.
+    bottom is a metal, or "diff", "tap" or "poly", whose pad the stack draws around its licons.
+    A diffusion or tap pad still needs its implant from the caller. Every metal encloses its cuts by
+    the larger of its two enclosure rules on all sides, so that the rules on pairs of adjacent edges
+    hold in any orientation. Return the box of the top metal.
     """
-    low, high = METALS.index(bottom), METALS.index(top)
-    if high <= low:
-        raise ValueError(f"a stack runs upward, not from {bottom} to {top}")
     metal_boxes = {}
+
+    # Licons onto diffusion, tap or poly
+    if bottom in CONTACTED:
+        enclosure = CONTACTED[bottom]
+        licons = cut_array(drawing, "licon", box)
+        drawing.rect(bottom, widened(licons.grown(enclosure), WIDTHS[bottom]))
+        if bottom == "poly":
+            drawing.rect("npc", licons.grown(RULES["npc_licon_enclosure"]))
+        metal_boxes["li"] = widened(licons.grown(RULES["li_licon_enclosure_end"]), WIDTHS["li"])
+        bottom = "li"
+    if top not in METALS or bottom not in METALS or METALS.index(top) < METALS.index(bottom):
+        raise ValueError(f"a stack runs upward to a metal, not from {bottom} to {top}")
+
+    # Vias up to the top metal
+    low, high = METALS.index(bottom), METALS.index(top)
     for level in range(low + 1, high + 1):
         metal = METALS[level]
         cut = CUTS[metal]
@@ -80,8 +105,17 @@ def stack(drawing, bottom, top, box):
             grown = widened(cuts.grown(enclosure), WIDTHS[name])
             metal_boxes[name] = grown if name not in metal_boxes else metal_boxes[name].union(grown)
     for name, metal_box in metal_boxes.items():
-        drawing.rect(name, metal_box)
-    return metal_boxes[top]
+        drawing.rect(name, with_area(metal_box, MIN_AREAS[name]))
+    if not metal_boxes:
+        raise ValueError(f"a stack from {bottom} to {top} draws nothing")
+    return with_area(metal_boxes[top], MIN_AREAS[top])
+
+
+def with_area(box, area):
+    """Grow a box about its centre, one grid step at a time on its shorter side, to a minimum area."""
+    while box.width * box.height < area:
+        box = box.grown(tech.GRID_NM, 0) if box.width <= box.height else box.grown(0, tech.GRID_NM)
+    return box
 
 
 def widened(box, width):

@@ -9,21 +9,21 @@ from gazlet.primitives.checks import ParameterError, check_kit, check_range, che
 
 RULES = tech.RULES
 
-# Source and drain regions are all as wide as one contact with its gate spacing on both sides
+# Source and drain region width
 REGION = RULES["licon_size"] + 2 * RULES["licon_gate_space"]
 
-# Stripes take a via1 with its enclosure on both sides
+# Met1 stripe width for via1
 STRIPE = RULES["via1_size"] + 2 * RULES["met1_via1_enclosure"]
 
-# Poly pad that contacts a gate
+# Gate contact pad
 PAD_WIDTH = RULES["licon_size"] + 2 * RULES["licon_poly_enclosure"]
 PAD_HEIGHT = RULES["licon_size"] + 2 * RULES["licon_poly_enclosure_end"]
 
-# Extension of an li or met1 strap past its end cuts, enough for the minimum area of a single cut
+# Strap ends past the last cut
 LI_END = 90
 MET1_END = 60
 
-# Tap strip with one contact row
+# Tap strip, one contact row
 TAP_HEIGHT = RULES["licon_size"] + 2 * RULES["licon_tap_enclosure"]
 
 # Keep the tap 200 nm from the dummy pads, which clears both the poly and the npc around them

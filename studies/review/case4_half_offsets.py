@@ -6,7 +6,7 @@ SAMPLES = 40
 HALF_RMS_MV = 0.4
 LIMIT_MV2 = 0.09
 REPEATS = 1000
-SEED = 6
+SEED = 1
 
 
 def period_average(half_a, half_b):
