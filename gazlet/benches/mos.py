@@ -1,6 +1,6 @@
 """MOS drain current bench"""
 
-from gazlet import grid, tech
+from gazlet import grid
 
 # Bias of every device, as |VGS| and |VDS| in volts
 BIAS = 0.9
@@ -33,7 +33,7 @@ def instance(prefix, index, cell, subcircuit):
 
 def deck(cells=None):
     """Write the bench deck for every MOS array and ring cell of the grid."""
-    cells = cells or [cell for cell in grid.cells() if hasattr(cell, "ports") and device_type(cell) in tech.MODELS]
+    cells = cells or [*grid.MOS, *grid.RINGS]
     lines = ["* mos bench: drain current of each extracted MOS array and ring cell against its own schematic devices",
              "* Written by gazlet.benches.mos from gazlet.grid; do not edit.",
              "Vdd vdd 0 {vdd}"]
