@@ -74,3 +74,9 @@ def test_nwell_ring_cell_has_its_own_port():
     cell = RingCell("test_ring", "nwell", 0.48, 0.36, MosArray("test_ring_device", "n", 1.0, 0.15, 1))
     assert cell.ports == ["D", "G", "S", "B", "W"]
     assert ".subckt test_ring D G S B W" in guardring.schematic(cell)
+
+
+@pytest.mark.parametrize("width", [0.485, 0.995])
+def test_widths_in_5_nm_steps_draw_on_the_grid(width):
+    cell = RingCell("test_ring", "nwell", width, 0.36, MosArray("test_ring_device", "n", 1.0, 0.15, 1))
+    guardring.draw(cell)

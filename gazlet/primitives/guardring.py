@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from gazlet import tech
 from gazlet.layout import Box, Drawing, pin, snap
-from gazlet.layout.contacts import LEVELS, up_to_grid
+from gazlet.layout.contacts import LEVELS, on_grid, up_to_grid
 from gazlet.primitives import mos
 from gazlet.primitives.checks import ParameterError, check_choice, check_kit, check_range
 
@@ -73,7 +73,7 @@ def draw_ring(drawing, ring, net):
         drawing.rect("tap", side)
 
     # Contacts along the centre line
-    middle = outer.grown(-(width // 2))
+    middle = outer.grown(-on_grid(width // 2))
     contacts(drawing, "licon", middle, snap(ring.pitch))
     contacts(drawing, "mcon", middle, snap(ring.pitch))
     band(drawing, "li", middle, RULES["li_width"])
