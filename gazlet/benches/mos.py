@@ -16,14 +16,10 @@ def reference(cell):
     return text.replace(f".subckt {cell.name} ", f".subckt {reference_name(cell)} ")
 
 
-def device_type(cell):
-    return getattr(cell, "type", None) or cell.device.type
-
-
 def instance(prefix, index, cell, subcircuit):
     """Return the lines that bias one copy of a cell and sense its drain current."""
     drain, gate = f"{prefix}_d{index}", f"{prefix}_g{index}"
-    source, bias = ("0", f"{BIAS}") if device_type(cell) == "n" else ("vdd", f"{{vdd-{BIAS}}}")
+    source, bias = ("0", f"{BIAS}") if cell.type == "n" else ("vdd", f"{{vdd-{BIAS}}}")
     ports = {"D": drain, "G": gate, "S": source, "B": source, "W": "vdd"}
     nets = " ".join(ports[port] for port in cell.ports)
     return [f"V{prefix}_d{index} {drain} 0 {bias}",

@@ -104,11 +104,11 @@ def stack(drawing, bottom, top, box):
         for name, enclosure in ((METALS[level - 1], below), (metal, above)):
             grown = widened(cuts.grown(enclosure), WIDTHS[name])
             metal_boxes[name] = grown if name not in metal_boxes else metal_boxes[name].union(grown)
-    for name, metal_box in metal_boxes.items():
-        drawing.rect(name, with_area(metal_box, MIN_AREAS[name]))
     if not metal_boxes:
         raise ValueError(f"a stack from {bottom} to {top} draws nothing")
-    return with_area(metal_boxes[top], MIN_AREAS[top])
+    for name, metal_box in metal_boxes.items():
+        metal_boxes[name] = drawing.rect(name, with_area(metal_box, MIN_AREAS[name]))
+    return metal_boxes[top]
 
 
 def with_area(box, area):
@@ -118,8 +118,13 @@ def with_area(box, area):
     return box
 
 
+def stretched(box, width=0, height=0):
+    """Grow a box about its centre, in x to at least a width and in y to at least a height."""
+    grow_x = up_to_grid(-(-max(0, width - box.width) // 2))
+    grow_y = up_to_grid(-(-max(0, height - box.height) // 2))
+    return box.grown(grow_x, grow_y)
+
+
 def widened(box, width):
     """Grow a box symmetrically until both sides reach a width."""
-    grow_x = up_to_grid(-(-max(0, width - box.width) // 2))
-    grow_y = up_to_grid(-(-max(0, width - box.height) // 2))
-    return box.grown(grow_x, grow_y)
+    return stretched(box, width, width)

@@ -146,7 +146,13 @@ class RingCell:
             raise ParameterError("a p-tap ring cell holds an nfet array drawn without its own tap (tap = False)")
         if self.ring_kind == "nwell" and not self.device.tap:
             raise ParameterError("an n-well ring cell holds an array with its own body tap (tap = True)")
+
+        # Check the derived ring
         self.ring
+
+    @property
+    def type(self):
+        return self.device.type
 
     @property
     def ports(self):

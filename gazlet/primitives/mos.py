@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from gazlet import tech
 from gazlet.layout import Box, Drawing, cut_array, pin, snap
-from gazlet.layout.contacts import up_to_grid as up
+from gazlet.layout.contacts import stretched, up_to_grid as up
 from gazlet.primitives.checks import ParameterError, check_kit, check_range, check_choice
 
 RULES = tech.RULES
@@ -109,7 +109,7 @@ def draw(array):
         end = RULES["licon_diff_enclosure_end"]
         licons = cut_array(drawing, "licon", Box(centre - half, end, centre + half, width - end), columns=1)
         li = licons.grown(0, RULES["li_licon_enclosure_end"])
-        li = stretched(li, -(-RULES["li_min_area_nm2"] // RULES["li_width"]))
+        li = stretched(li, height=-(-RULES["li_min_area_nm2"] // RULES["li_width"]))
         drawing.rect("li", li)
         mcons = cut_array(drawing, "mcon", li, columns=1)
         mcon_top = max(mcon_top, mcons.top)
@@ -158,7 +158,7 @@ def draw(array):
     drawing.rect("li", Box(first - half - LI_END, gate_centre - half, last + half + LI_END, gate_centre + half))
     gate_bus = Box(first - half - MET1_END, gate_centre - half - RULES["met1_mcon_enclosure"],
                    last + half + MET1_END, gate_centre + half + RULES["met1_mcon_enclosure"])
-    gate_bus = stretched_x(gate_bus, -(-RULES["met1_min_area_nm2"] // gate_bus.height))
+    gate_bus = stretched(gate_bus, width=-(-RULES["met1_min_area_nm2"] // gate_bus.height))
     pin(drawing, "met1", "G", gate_bus)
 
     # Source stripes and bus
@@ -212,7 +212,7 @@ def body_tap(drawing, device_type, box, net):
     drawing.rect("li", licons.grown(RULES["li_licon_enclosure_end"], 0))
     mcons = cut_array(drawing, "mcon", licons.grown(RULES["li_licon_enclosure_end"], 0), rows=1)
     bus = mcons.grown(MET1_END, RULES["met1_mcon_enclosure"])
-    bus = stretched_x(bus, -(-RULES["met1_min_area_nm2"] // bus.height))
+    bus = stretched(bus, width=-(-RULES["met1_min_area_nm2"] // bus.height))
     pin(drawing, "met1", net, bus)
     tap_implant = "nsdm" if device_type == "p" else "psdm"
     drawing.rect(tap_implant, box.grown(RULES["implant_enclosure"]))
@@ -226,16 +226,6 @@ def implant(drawing, device_type, diff):
         if "tap" in drawing.boxes:
             well = well.union(drawing.boxes["tap"][-1].grown(RULES["nwell_diff_enclosure"]))
         drawing.rect("nwell", well)
-
-
-def stretched(box, height):
-    """Grow a box in y, about its centre, to at least a height."""
-    return box.grown(0, up(-(-max(0, height - box.height) // 2)))
-
-
-def stretched_x(box, width):
-    """Grow a box in x, about its centre, to at least a width."""
-    return box.grown(up(-(-max(0, width - box.width) // 2)), 0)
 
 
 def schematic(array):
