@@ -101,6 +101,128 @@ on ``S``, so it never conducts. The schematic lists each dummy as its own
 device with those three terminals on ``S``, and LVS drops such shorted
 devices on both sides.
 
+Contacts and series resistance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each source and drain column holds an odd number of licons, centred on the
+finger: as many as fit, less one where that count is even. A 1 µm finger
+holds three, a 2 µm finger five and a 4 µm finger eleven. The odd count puts
+one licon on the middle of the gate edge, where Magic's resistance
+extraction places the device's source and drain nodes. With every licon that
+fits, even counts extracted with far more resistance than odd ones. In the study
+below, a 2 µm finger with six licons gave 91.9 Ω on its source and read
+−8.4 %, and with five licons it gave 48.5 Ω and read −4.7 %.
+
+The licons carry most of a finger's series resistance. Magic's extraction
+gives each licon 185 Ω on n+ diffusion and 585 Ω on p+ diffusion, so the three
+licons of a 1 µm finger add 62 Ω (nfet) or 195 Ω (pfet) to its source and to
+its drain. A fourth licon needs a 1.19 µm column, and a 1 µm finger has
+0.88 µm. The li, mcon, met1 and via1 of the path together add less than 5 Ω,
+so a wider strap would win back less than 0.15 % of drain current. The
+one-finger drawing is therefore kept as it is.
+
+.. list-table:: Series resistance of the one-finger grid cells at ff, −20 °C, |VGS| = |VDS| = 0.9 V
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - part made lossless
+     - nfet source (Ω)
+     - nfet current (%)
+     - pfet source (Ω)
+     - pfet current (%)
+   * - none, as drawn
+     - 82.9
+     - −3.74
+     - 227.4
+     - −2.63
+   * - licons
+     - 21.2
+     - −1.00
+     - 32.4
+     - −0.38
+   * - diffusion
+     - 65.5
+     - −2.98
+     - 198.8
+     - −2.31
+   * - mcons
+     - 79.8
+     - −3.60
+     - 224.3
+     - −2.60
+   * - li
+     - 82.6
+     - −3.72
+     - 227.1
+     - −2.63
+   * - met1
+     - 82.5
+     - −3.72
+     - 227.0
+     - −2.63
+
+The current column is the extracted cell's drain current against its
+schematic device. ``studies/contacts/one_finger.py`` made this table. It
+extracts each cell with the settings of the sign-off's resistance
+extraction, once as drawn and once for each part of the path with that
+part's resistance set to 1 mΩ in a copy of Magic's tech file. The licon
+share it prints, 61.7 Ω for the nfet and 195.0 Ω for the pfet, equals the
+hand figure of 185 Ω / 3 and 585 Ω / 3. The study's figures lie within
+0.03 % of the sign-off's for the same cells.
+
+What to expect from a one-finger array
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loss in drain current is about gm times the series resistance. Wider
+fingers do not reduce it, because the resistance falls as 1/W while gm
+grows as W. More fingers do not reduce it either, because an inner region
+carries the current of two fingers through one column. The four-finger
+nfet of the grid with L 0.5 µm reads −1.93 % at ff, −20 °C, against −1.47 %
+for one finger of the same size. A longer gate or a lower current density
+lowers gm per micron, and the loss with it.
+
+.. list-table:: Drain current of one extracted finger against its schematic device, nfet, ff, −20 °C, |VGS| = |VDS| = 0.9 V
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - finger
+     - licons a column
+     - current (%)
+     - source
+   * - W 1 µm, L 0.15 µm
+     - 3
+     - −3.74
+     - grid cell
+   * - W 1.5 µm, L 0.15 µm
+     - 3
+     - −5.41
+     - study
+   * - W 2 µm, L 0.15 µm
+     - 5
+     - −4.67
+     - study
+   * - W 3 µm, L 0.15 µm
+     - 7
+     - −5.09
+     - study
+   * - W 4 µm, L 0.15 µm
+     - 11
+     - −5.44
+     - study
+   * - W 1 µm, L 0.5 µm
+     - 3
+     - −1.47
+     - study
+   * - W 1 µm, L 1 µm
+     - 3
+     - −0.87
+     - study
+
+At this bias, a single finger of L 0.15 µm wider than 1 µm reads at or past
+the ±5 % of the ``mos`` row at ff, −20 °C, so no such cell is in the grid.
+The one-finger cells of the grid, W 1 µm and L 0.15 µm, read −2.1 % to −3.8 %
+over the three corners (table below).
+
 Guard rings
 -----------
 
@@ -186,3 +308,66 @@ n-well ring goes to ``vdd``. It prints ``id_error_pct``, the difference of the
 two drain currents in percent of the schematic's, once for each cell.
 ``signoff`` runs the deck at the three corners of the locked limits and judges
 every printed value against the ``mos`` row, ±5 %.
+
+Every cell that holds a MOS device is extracted with wire resistance
+(``parasitics = "rc"`` in ``signoff/primitives.toml``), so the figure
+includes the contacts, straps and buses of the drawing. A cell with no MOS
+device, such as a MiM array or a resistor, is extracted with capacitance
+only, because Magic's resistance extraction can fail on it.
+
+The table gives every cell's figure from ``signoff run
+signoff/primitives.toml`` on this version, read from each corner's
+``build/signoff/primitives/spec/mos/CORNER/run.log``. The rings of width
+0.41 and 0.48 µm hold the device of ``gazlet_nfet_w1_l0p15_f1``, and the
+rings of width 0.8 and 1 µm hold the same two-finger device, so each of
+these reads as its twin does.
+
+.. list-table:: Extracted drain current against the schematic devices, in %
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - cell
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``gazlet_nfet_w1_l0p15_f1``
+     - −2.80
+     - −2.11
+     - −3.77
+   * - ``gazlet_nfet_w1_l0p5_f4_dummies``
+     - −1.54
+     - −1.24
+     - −1.93
+   * - ``gazlet_nfet_w2_l1_f8``
+     - −1.44
+     - −1.17
+     - −1.77
+   * - ``gazlet_pfet_w1_l0p15_f1``
+     - −2.43
+     - −2.29
+     - −2.66
+   * - ``gazlet_pfet_w1_l0p5_f4_dummies``
+     - −0.13
+     - −0.32
+     - −0.04
+   * - ``gazlet_pfet_w2_l1_f8``
+     - −0.03
+     - −0.11
+     - −0.01
+   * - ``gazlet_ptap_ring_w0p41``
+     - −2.80
+     - −2.11
+     - −3.77
+   * - ``gazlet_ptap_ring_w0p8``
+     - −1.46
+     - −1.22
+     - −1.76
+   * - ``gazlet_nwell_ring_w0p48``
+     - −2.80
+     - −2.11
+     - −3.77
+   * - ``gazlet_nwell_ring_w1``
+     - −1.46
+     - −1.22
+     - −1.76
+

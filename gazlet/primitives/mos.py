@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from gazlet import tech
 from gazlet.layout import Box, Drawing, cut_array, pin, snap
-from gazlet.layout.contacts import stretched, up_to_grid as up
+from gazlet.layout.contacts import count, stretched, up_to_grid as up
 from gazlet.primitives.checks import ParameterError, check_kit, check_range, check_choice
 
 RULES = tech.RULES
@@ -107,7 +107,8 @@ def draw(array):
         centre = index * pitch + REGION // 2
         half = RULES["licon_size"] // 2
         end = RULES["licon_diff_enclosure_end"]
-        licons = cut_array(drawing, "licon", Box(centre - half, end, centre + half, width - end), columns=1)
+        column = Box(centre - half, end, centre + half, width - end)
+        licons = cut_array(drawing, "licon", column, columns=1, rows=column_contacts(column.height))
         li = licons.grown(0, RULES["li_licon_enclosure_end"])
         li = stretched(li, height=-(-RULES["li_min_area_nm2"] // RULES["li_width"]))
         drawing.rect("li", li)
@@ -189,6 +190,17 @@ def draw(array):
     if array.gate_side == "bottom":
         drawing.mirror()
     return drawing
+
+
+def column_contacts(height):
+    """Return the licons of a source or drain column: as many as fit, less one where that count is even.
+
+    Magic's resistance extraction places a device's source and drain nodes at the middle of the gate
+    edge. A 2 um finger with six licons, none there, extracted with 92 ohms on its source, and with
+    five centred licons 49 ohms, so the column keeps an odd count with one licon on the middle.
+    """
+    fits = count(height, RULES["licon_size"], RULES["licon_space"])
+    return fits if fits % 2 else fits - 1
 
 
 def dummy_pad(drawing, centre, length, bottom, top):

@@ -50,3 +50,13 @@ def test_grid_meets_the_issue_points():
 def test_names_are_unique():
     names = [cell.name for cell in CELLS] + [ring.device.name for ring in grid.RINGS]
     assert len(names) == len(set(names))
+
+
+def test_every_mos_cell_is_extracted_with_wire_resistance(root):
+    configuration = tomllib.loads((root / "signoff/primitives.toml").read_text())
+    default = configuration["library"].get("parasitics", "c")
+    own = {entry["name"]: entry.get("parasitics", default) for entry in configuration.get("cell", [])}
+    for cell in CELLS:
+        parasitics = own.get(cell.name, default)
+        print(f"{cell.name}: {cell.devices} MOS devices, parasitics {parasitics}")
+        assert cell.devices == 0 or parasitics == "rc", cell.name

@@ -101,3 +101,40 @@ def test_bottom_gate_strap_lies_below_the_diffusion():
         diff = drawing.extent(["diff"])
         strap = drawing.extent(["npc"])
         assert (strap.bottom >= diff.top) if above else (strap.top <= diff.bottom)
+
+
+def column_licons(drawing):
+    """Group the licons over the diffusion by column centre and count each column."""
+    diff = drawing.extent(["diff"])
+    columns = {}
+    for box in drawing.boxes["licon"]:
+        if diff.bottom <= box.bottom and box.top <= diff.top:
+            columns[box.centre[0]] = columns.get(box.centre[0], 0) + 1
+    return columns
+
+
+@pytest.mark.parametrize("height, expected", [
+    (300, 1),     # one licon, the least a column holds
+    (849, 1),     # just short of three
+    (850, 3),     # three fit exactly
+    (1189, 3),    # just short of four
+    (1190, 3),    # four fit, so three
+    (1530, 5),    # five fit exactly
+    (1880, 5),    # six fit in a 2 um finger, so five
+])
+def test_column_contacts_keeps_an_odd_count(height, expected):
+    assert mos.column_contacts(height) == expected
+
+
+@pytest.mark.parametrize("width, expected", [(1.0, 3), (1.5, 3), (2.0, 5), (4.0, 11)])
+def test_each_source_and_drain_column_is_odd_and_centred(width, expected):
+    drawing = mos.draw(array(w=width, fingers=3))
+    columns = column_licons(drawing)
+    print(f"w = {width} um: licons per column {sorted(columns.values())}")
+    assert len(columns) == 4
+    assert set(columns.values()) == {expected}
+
+    # One licon sits on the middle of the finger
+    middle = round(width * 1000) // 2
+    centres = {box.centre[1] for box in drawing.boxes["licon"] if box.centre[0] == min(columns)}
+    assert middle in centres

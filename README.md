@@ -47,9 +47,16 @@ Each configuration includes its locked limits file, `signoff/NAME.limits.toml`, 
 | `gazlet/benches/` | bench decks written for the grid |
 | `gazlet/build.py` | writes every layout, schematic and bench deck |
 | `signoff/` | configurations, locked limits and the pending list |
-| `tests/` | pytest |
+| `tests/cases/` | pytest modules and the inputs that the project writes for them |
+| `tests/fixtures/` | files that the tests take from elsewhere |
+| `tests/faults/` | deliberate test bug patches, which `signoff` applies to a copy of the project for each `[[fault]]` entry |
 | `studies/review/` | behavioural studies of the plan's review cases |
+| `studies/contacts/` | where the series resistance of a one-finger array comes from |
 | `doc/` | user guide and the design review table |
+
+## Tests
+
+`make test` runs pytest, which collects every test from `tests/cases/`. A test case and any input that the project writes for it live there. A file taken from elsewhere goes under `tests/fixtures/`, and a deliberate test bug goes under `tests/faults/` as a patch whose first lines say so. Neither folder exists until its first file does.
 
 ## CI
 
