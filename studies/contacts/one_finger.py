@@ -17,10 +17,10 @@ from gazlet.primitives import mos
 from gazlet.primitives.mos import MosArray
 from gazlet.tech import RULES
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-TECH = PDK_ROOT / "sky130A/libs.tech/magic/sky130A.tech"
-MAGICRC = PDK_ROOT / "sky130A/libs.tech/magic/sky130A.magicrc"
-MODELS = PDK_ROOT / "sky130A/libs.tech/combined"
+# Kit folders below PDK_ROOT, which Magic's rc file reads too
+TECH = "sky130A/libs.tech/magic/sky130A.tech"
+MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
+MODELS = "sky130A/libs.tech/combined"
 
 # One-finger cells of the signed-off grid
 CELLS = ["gazlet_nfet_w1_l0p15_f1", "gazlet_pfet_w1_l0p15_f1"]
@@ -73,9 +73,16 @@ quit -noprompt
 """
 
 
+def kit(relative):
+    """Return a path under PDK_ROOT, which must be set."""
+    if "PDK_ROOT" not in os.environ:
+        raise RuntimeError("set PDK_ROOT to the folder that holds sky130A")
+    return Path(os.environ["PDK_ROOT"]) / relative
+
+
 def lossless_tech(folder, part):
     """Write a copy of the Magic tech file with one part of the path nearly lossless; return its rc file."""
-    text = TECH.read_text()
+    text = kit(TECH).read_text()
     if part is not None:
         for pattern in PARTS[part]:
             text, changed = re.subn(rf"^(\s*{pattern}\s+)\d+", r"\g<1>1", text, flags=re.M)
@@ -84,9 +91,9 @@ def lossless_tech(folder, part):
     tech = folder / "sky130A.tech"
     tech.write_text(text)
     original = "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech"
-    rc_text = MAGICRC.read_text()
+    rc_text = kit(MAGICRC).read_text()
     if original not in rc_text:
-        raise RuntimeError(f"{MAGICRC} no longer loads {original}")
+        raise RuntimeError(f"{kit(MAGICRC)} no longer loads {original}")
     rc = folder / "magicrc"
     rc.write_text(rc_text.replace(original, str(tech)))
     return rc
@@ -143,7 +150,8 @@ def port_resistance(netlist, port):
 
 def header():
     """Return the model lines of the study corner, as signoff includes them."""
-    continuous = MODELS / "continuous"
+    models = kit(MODELS)
+    continuous = models / "continuous"
     lines = [f"* one-finger study at {CORNER['process']}, {CORNER['temp']} C",
              ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
              f".include {continuous}/parameters_fet_{CORNER['process']}.spice",
@@ -151,10 +159,10 @@ def header():
              f".include {continuous}/parameters_cap_{CORNER['cap']}.spice"]
     lines += [f".include {continuous}/models_{kind}.spice"
               for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    lines += [f".include {MODELS}/corners/{CORNER['process']}.spice",
-              f".include {MODELS}/corners/{CORNER['process']}/specialized_cells.spice",
-              f".include {MODELS}/rescap/{CORNER['rescap']}.spice",
-              f".include {MODELS}/rescap/{CORNER['rescap']}__lin.spice",
+    lines += [f".include {models}/corners/{CORNER['process']}.spice",
+              f".include {models}/corners/{CORNER['process']}/specialized_cells.spice",
+              f".include {models}/rescap/{CORNER['rescap']}.spice",
+              f".include {models}/rescap/{CORNER['rescap']}__lin.spice",
               f".temp {CORNER['temp']}"]
     return lines
 
@@ -237,9 +245,9 @@ def main(argv=None):
             print(f"{name:26} {part:15} {source:9.1f} {drain:9.1f} {error:11.3f}", flush=True)
             if part == "licon":
                 contacts = licons_per_side(array)
-                hand = LICON_OHMS[array.type] / contacts
+                calculated = LICON_OHMS[array.type] / contacts
                 print(f"{name:26} licon share of R(S) {drawn[0] - source:.1f} ohm, "
-                      f"by hand {LICON_OHMS[array.type]:g} / {contacts} = {hand:.1f} ohm", flush=True)
+                      f"calculated {LICON_OHMS[array.type]:g} / {contacts} = {calculated:.1f} ohm", flush=True)
 
     # Compare single fingers with every licon that fits and with the odd-count rule
     print(f"{'cell':26} {'column':>12} {'licons':>6} {'R(S) ohm':>9} {'R(D) ohm':>9} {'Id error %':>11}")

@@ -52,3 +52,9 @@ def test_study_counts_both_column_rules(study):
     finger = MosArray("study_test", "n", 2.0, 0.15, 1)
     assert study.licons_per_side(finger, study.full_column) == 6
     assert study.licons_per_side(finger) == 5
+
+
+def test_study_needs_the_kit_root(study, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(RuntimeError, match="PDK_ROOT"):
+        study.kit(study.TECH)
