@@ -117,9 +117,10 @@ The licons carry most of a finger's series resistance. Magic's extraction
 gives each licon 185 Ω on n+ diffusion and 585 Ω on p+ diffusion, so the three
 licons of a 1 µm finger add 62 Ω (nfet) or 195 Ω (pfet) to its source and to
 its drain. A fourth licon needs a 1.19 µm column, and a 1 µm finger has
-0.88 µm. The li, mcon, met1 and via1 of the path together add less than 5 Ω,
-so a wider strap would win back less than 0.15 % of drain current. The
-one-finger drawing is therefore kept as it is.
+0.88 µm. The li, mcons, met1 and via1 of the path add about 4 Ω to the
+source and 8 Ω to the drain, so wider straps or more cuts there would win
+back less than 0.2 % of drain current. The one-finger drawing is therefore
+kept as it is.
 
 .. list-table:: Series resistance of the one-finger grid cells at ff, −20 °C, |VGS| = |VDS| = 0.9 V
    :header-rows: 1
@@ -192,7 +193,7 @@ lowers gm per micron, and the loss with it.
    * - W 1 µm, L 0.15 µm
      - 3
      - −3.74
-     - grid cell
+     - study of the grid cell
    * - W 1.5 µm, L 0.15 µm
      - 3
      - −5.41
@@ -218,9 +219,10 @@ lowers gm per micron, and the loss with it.
      - −0.87
      - study
 
-At this bias, a single finger of L 0.15 µm wider than 1 µm reads at or past
-the ±5 % of the ``mos`` row at ff, −20 °C, so no such cell is in the grid.
-The one-finger cells of the grid, W 1 µm and L 0.15 µm, read −2.1 % to −3.8 %
+At this bias, single fingers of L 0.15 µm from 1.5 to 4 µm wide read −4.7 %
+to −5.4 % at ff, −20 °C, near or past the ±5 % of the ``mos`` row. None of
+them is a grid cell, and a block that runs such a finger at this current
+density must budget the loss. The one-finger cells of the grid, W 1 µm and L 0.15 µm, read −2.1 % to −3.8 %
 over the three corners (table below).
 
 Guard rings
