@@ -122,7 +122,7 @@ source and 8 Ω to the drain, so wider straps or more cuts there would win
 back less than 0.2 % of drain current. The one-finger drawing is therefore
 kept as it is.
 
-.. list-table:: Series resistance of the one-finger grid cells at ff, −20 °C, |VGS| = |VDS| = 0.9 V
+.. list-table:: Series resistance of the one-finger grid cells at ff, −20 °C, \|VGS\| = \|VDS\| = 0.9 V
    :header-rows: 1
    :widths: 28 18 18 18 18
 
@@ -182,7 +182,7 @@ nfet of the grid with L 0.5 µm reads −1.93 % at ff, −20 °C, against −1.4
 for one finger of the same size. A longer gate or a lower current density
 lowers gm per micron, and the loss with it.
 
-.. list-table:: Drain current of one extracted finger against its schematic device, nfet, ff, −20 °C, |VGS| = |VDS| = 0.9 V
+.. list-table:: Drain current of one extracted finger against its schematic device, nfet, ff, −20 °C, \|VGS\| = \|VDS\| = 0.9 V
    :header-rows: 1
    :widths: 30 20 20 30
 
