@@ -180,7 +180,8 @@ def drain_current(folder, name, deck_lines):
 
 def drain_current_error(folder, array, netlist):
     """Simulate the extracted array against its schematic devices; return the error in percent."""
-    ports = re.search(r"^\.subckt \S+ (.*)$", netlist, re.M).group(1).split()
+    found = re.search(r"^\.subckt \S+ (.*)$", netlist, re.M)
+    ports = found.group(1).split() if found else []
     if sorted(ports) != ["B", "D", "G", "S"]:
         raise RuntimeError(f"{array.name}: expected ports D G S B, found {ports}")
     extracted = re.sub(r"^\.subckt \S+ ", ".subckt extracted ", netlist, flags=re.M)

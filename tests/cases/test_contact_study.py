@@ -58,3 +58,9 @@ def test_study_needs_the_kit_root(study, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(RuntimeError, match="PDK_ROOT"):
         study.kit(study.TECH)
+
+
+def test_study_refuses_a_netlist_with_no_subcircuit(study, tmp_path):
+    finger = MosArray("study_test", "n", 1.0, 0.15, 1)
+    with pytest.raises(RuntimeError, match="expected ports D G S B"):
+        study.drain_current_error(tmp_path, finger, "* empty extraction\n")
