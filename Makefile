@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install layouts signoff test clean
+.PHONY: all install layouts cells signoff test clean
 
 all: signoff
 
@@ -16,7 +16,10 @@ build/.installed: pyproject.toml
 	touch $@
 
 # Build only: layouts, schematics and bench decks, never sign-off
-layouts: install
+layouts: install cells
+
+# Build with no install, for the copies in which signoff plants a fault
+cells:
 	$(PYTHON) -m gazlet.build --out build
 
 # Sign off every configuration, and fail when any of them fails

@@ -5,7 +5,15 @@ import sys
 from pathlib import Path
 
 from gazlet import grid
+from gazlet.benches import mirror as mirror_bench
 from gazlet.benches import mos as mos_bench
+from gazlet.primitives.mirror import Mirror
+
+# Bench decks by bench name, as signoff/primitives.toml names them
+BENCHES = {
+    "mos": mos_bench.deck,
+    "mirror": mirror_bench.deck,
+}
 
 
 def build(root):
@@ -18,11 +26,17 @@ def build(root):
         schematic.parent.mkdir(parents=True, exist_ok=True)
         schematic.write_text(grid.schematic(cell))
 
+        # Unit pattern of a mirror
+        if isinstance(cell, Mirror):
+            print(f"    units {cell.pattern} (A reference, B output), "
+                  f"centroid error {cell.centroid_error:.3f} um", flush=True)
+
     # Bench decks
-    bench = root / "bench" / "mos.sp"
-    bench.parent.mkdir(parents=True, exist_ok=True)
-    bench.write_text(mos_bench.deck())
-    print(f"wrote {len(cells)} cells and {bench}", flush=True)
+    for name, deck in BENCHES.items():
+        bench = root / "bench" / f"{name}.sp"
+        bench.parent.mkdir(parents=True, exist_ok=True)
+        bench.write_text(deck())
+    print(f"wrote {len(cells)} cells and {len(BENCHES)} bench decks under {root / 'bench'}", flush=True)
 
 
 def main(argv=None):

@@ -1,7 +1,8 @@
 """Signed-off parameter grid"""
 
-from gazlet.primitives import guardring, mos
+from gazlet.primitives import guardring, mirror, mos
 from gazlet.primitives.guardring import RingCell
+from gazlet.primitives.mirror import Mirror
 from gazlet.primitives.mos import MosArray
 
 # MOS finger arrays, three points of each type
@@ -26,16 +27,28 @@ RINGS = [
              MosArray("gazlet_nwell_ring_w1_device", "n", 2.0, 0.5, 2), margin=0.5),
 ]
 
+# Current mirrors 1:1, 1:2 and 1:4 of each type. The 1:1 mirrors take two reference units,
+# because a symmetric pattern of one unit against one does not exist.
+MIRRORS = [
+    Mirror("gazlet_nmirror_w2_l1_1to1", "n", 2.0, 1.0, 1, reference_units=2),
+    Mirror("gazlet_nmirror_w2_l1_1to2", "n", 2.0, 1.0, 2),
+    Mirror("gazlet_nmirror_w2_l1_1to4", "n", 2.0, 1.0, 4),
+    Mirror("gazlet_pmirror_w2_l1_1to1", "p", 2.0, 1.0, 1, reference_units=2),
+    Mirror("gazlet_pmirror_w2_l1_1to2", "p", 2.0, 1.0, 2),
+    Mirror("gazlet_pmirror_w2_l1_1to4", "p", 2.0, 1.0, 4),
+]
+
 # Drawing and schematic functions of each cell kind
 WRITERS = {
     MosArray: (mos.draw, mos.schematic),
     RingCell: (guardring.draw, guardring.schematic),
+    Mirror: (mirror.draw, mirror.schematic),
 }
 
 
 def cells():
     """Return every signed-off grid cell in the order of signoff/primitives.toml."""
-    return [*MOS, *RINGS]
+    return [*MOS, *RINGS, *MIRRORS]
 
 
 def draw(cell):

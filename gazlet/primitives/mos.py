@@ -26,6 +26,9 @@ MET1_END = 60
 # Tap strip, one contact row
 TAP_HEIGHT = RULES["licon_size"] + 2 * RULES["licon_tap_enclosure"]
 
+# Pitch of the met2 drain tracks
+TRACK_PITCH = RULES["via1_size"] + 2 * RULES["met2_via1_enclosure"] + RULES["met2_space"]
+
 # Keep the tap 200 nm from the dummy pads, which clears both the poly and the npc around them
 TAP_GAP = 200
 
@@ -91,17 +94,27 @@ def region_nets(array):
     return ["S", *nets, "S"] if array.dummies else nets
 
 
-def draw(array):
-    """Draw the finger array and return its Drawing."""
+def draw(array, nets=None, diode=None):
+    """Draw the finger array and return its Drawing.
+
+    nets names the net of each diffusion region from left to right, "S" for the source. Every other
+    net is a drain with its own met2 track, labelled with its name. By default the regions alternate
+    between S and D. diode names a drain whose stripes also join the gate bus.
+    """
     drawing = Drawing(array.name)
     width, length = snap(array.w), snap(array.l)
     pitch = REGION + length
-    nets = region_nets(array)
+    nets = nets or region_nets(array)
+    if len(nets) != len(region_nets(array)) or "S" not in nets:
+        raise ValueError(f"{array.name}: {len(nets)} region nets for {len(region_nets(array))} regions, with S among them")
+    drains = list(dict.fromkeys(net for net in nets if net != "S"))
+    if not drains or (diode and diode not in drains):
+        raise ValueError(f"{array.name}: no drain region, or the diode net {diode} is not a drain")
     gates = len(nets) - 1
     diff = drawing.rect("diff", Box(0, 0, gates * pitch + REGION, width))
 
     # Source and drain contacts
-    stripes = {"S": [], "D": []}
+    stripes = {net: [] for net in nets}
     mcon_top = 0
     for index, net in enumerate(nets):
         centre = index * pitch + REGION // 2
@@ -160,25 +173,33 @@ def draw(array):
     gate_bus = Box(first - half - MET1_END, gate_centre - half - RULES["met1_mcon_enclosure"],
                    last + half + MET1_END, gate_centre + half + RULES["met1_mcon_enclosure"])
     gate_bus = stretched(gate_bus, width=-(-RULES["met1_min_area_nm2"] // gate_bus.height))
-    pin(drawing, "met1", "G", gate_bus)
+    if diode:
+        drawing.rect("met1", gate_bus)
+    else:
+        pin(drawing, "met1", "G", gate_bus)
 
     # Source stripes and bus
     for centre in stripes["S"]:
         drawing.rect("met1", Box(centre - STRIPE // 2, source_bus.top - STRIPE, centre + STRIPE // 2, stripe_top))
     pin(drawing, "met1", "S", source_bus)
 
-    # Drain stripes, via1 and the met2 bus
+    # Drain stripes, via1 and one met2 track for each drain net
     drain_bottom = source_bus.top + RULES["met1_space"]
-    via_centre = up((max(0, drain_bottom) + min(width, stripe_top)) // 2)
     half_via = RULES["via1_size"] // 2
-    for centre in stripes["D"]:
-        drawing.rect("met1", Box(centre - STRIPE // 2, drain_bottom, centre + STRIPE // 2, stripe_top))
-        drawing.rect("via1", Box(centre - half_via, via_centre - half_via, centre + half_via, via_centre + half_via))
-    drain_bus = Box(stripes["D"][0] - half_via - RULES["met2_via1_enclosure_end"],
-                    via_centre - half_via - RULES["met2_via1_enclosure"],
-                    stripes["D"][-1] + half_via + RULES["met2_via1_enclosure_end"],
-                    via_centre + half_via + RULES["met2_via1_enclosure"])
-    pin(drawing, "met2", "D", drain_bus)
+    for number, net in enumerate(drains):
+        track = up((max(0, drain_bottom) + min(width, stripe_top)) // 2 + (2 * number - len(drains) + 1) * TRACK_PITCH // 2)
+        if track - half_via - RULES["met1_via1_enclosure_end"] < drain_bottom or \
+                track + half_via + RULES["met1_via1_enclosure_end"] > stripe_top:
+            raise ValueError(f"{array.name}: {len(drains)} drain tracks do not fit on fingers {array.w} um wide")
+        top = gate_bus.top if net == diode else stripe_top
+        for centre in stripes[net]:
+            drawing.rect("met1", Box(centre - STRIPE // 2, drain_bottom, centre + STRIPE // 2, top))
+            drawing.rect("via1", Box(centre - half_via, track - half_via, centre + half_via, track + half_via))
+        drain_bus = Box(stripes[net][0] - half_via - RULES["met2_via1_enclosure_end"],
+                        track - half_via - RULES["met2_via1_enclosure"],
+                        stripes[net][-1] + half_via + RULES["met2_via1_enclosure_end"],
+                        track + half_via + RULES["met2_via1_enclosure"])
+        pin(drawing, "met2", net, drain_bus)
 
     # Body tap
     if array.tap:

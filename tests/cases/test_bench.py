@@ -6,9 +6,13 @@ from gazlet import grid
 from gazlet.benches import mos as bench
 
 
+# Cells that the mos bench measures
+MOS_CELLS = [*grid.MOS, *grid.RINGS]
+
+
 def test_deck_measures_every_mos_and_ring_cell():
     deck = bench.deck()
-    for cell in grid.cells():
+    for cell in MOS_CELLS:
         assert re.search(rf"^Xcell\d+ .* {cell.name}$", deck, re.M), cell.name
         assert re.search(rf"^Xreference\d+ .* reference_{cell.name}$", deck, re.M), cell.name
         assert f".subckt reference_{cell.name} " in deck
@@ -16,7 +20,7 @@ def test_deck_measures_every_mos_and_ring_cell():
 
 def test_deck_prints_one_figure_per_cell():
     deck = bench.deck()
-    assert deck.count("print id_error_pct") == len(grid.cells())
+    assert deck.count("print id_error_pct") == len(MOS_CELLS)
 
 
 def test_deck_starts_with_a_title_line():
@@ -26,7 +30,7 @@ def test_deck_starts_with_a_title_line():
 def test_pfet_is_biased_from_the_supply():
     deck = bench.deck()
     pfet = next(cell for cell in grid.MOS if cell.type == "p")
-    index = grid.cells().index(pfet)
+    index = MOS_CELLS.index(pfet)
     assert f"Vcell_d{index} cell_d{index} 0 {{vdd-0.9}}" in deck
     assert re.search(rf"^Xcell{index} cell_d{index} cell_g{index} vdd vdd {pfet.name}$", deck, re.M)
 
@@ -34,5 +38,5 @@ def test_pfet_is_biased_from_the_supply():
 def test_nwell_ring_is_tied_to_the_supply():
     deck = bench.deck()
     ring = next(cell for cell in grid.RINGS if cell.ring_kind == "nwell")
-    index = grid.cells().index(ring)
+    index = MOS_CELLS.index(ring)
     assert re.search(rf"^Xcell{index} cell_d{index} cell_g{index} 0 0 vdd {ring.name}$", deck, re.M)
