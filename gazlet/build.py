@@ -7,12 +7,14 @@ from pathlib import Path
 from gazlet import grid
 from gazlet.benches import mirror as mirror_bench
 from gazlet.benches import mos as mos_bench
+from gazlet.benches import switch as switch_bench
 from gazlet.primitives.mirror import Mirror
 
 # Bench decks by bench name, as signoff/primitives.toml names them
 BENCHES = {
     "mos": mos_bench.deck,
     "mirror": mirror_bench.deck,
+    "switch": switch_bench.deck,
 }
 
 

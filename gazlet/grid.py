@@ -1,9 +1,10 @@
 """Signed-off parameter grid"""
 
-from gazlet.primitives import guardring, mirror, mos
+from gazlet.primitives import guardring, mirror, mos, switch
 from gazlet.primitives.guardring import RingCell
 from gazlet.primitives.mirror import Mirror
 from gazlet.primitives.mos import MosArray
+from gazlet.primitives.switch import Switch
 
 # MOS finger arrays, three points of each type
 MOS = [
@@ -38,17 +39,24 @@ MIRRORS = [
     Mirror("gazlet_pmirror_w2_l1_1to4", "p", 2.0, 1.0, 4),
 ]
 
+# Charge-injection-cancelled switches: the smallest, whose half-size dummies are 0.42 um wide, and W 2 um
+SWITCHES = [
+    Switch("gazlet_switch_w0p84_l0p15", 0.84, 0.15),
+    Switch("gazlet_switch_w2_l0p15", 2.0, 0.15),
+]
+
 # Drawing and schematic functions of each cell kind
 WRITERS = {
     MosArray: (mos.draw, mos.schematic),
     RingCell: (guardring.draw, guardring.schematic),
     Mirror: (mirror.draw, mirror.schematic),
+    Switch: (switch.draw, switch.schematic),
 }
 
 
 def cells():
     """Return every signed-off grid cell in the order of signoff/primitives.toml."""
-    return [*MOS, *RINGS, *MIRRORS]
+    return [*MOS, *RINGS, *MIRRORS, *SWITCHES]
 
 
 def draw(cell):

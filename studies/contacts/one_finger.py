@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy
 
 from gazlet import grid
+from gazlet.benches import models
 from gazlet.layout.contacts import count
 from gazlet.primitives import mos
 from gazlet.primitives.mos import MosArray
@@ -20,7 +21,6 @@ from gazlet.tech import RULES
 # Kit folders below PDK_ROOT, which Magic's rc file reads too
 TECH = "sky130A/libs.tech/magic/sky130A.tech"
 MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
-MODELS = "sky130A/libs.tech/combined"
 
 # One-finger cells of the signed-off grid
 CELLS = ["gazlet_nfet_w1_l0p15_f1", "gazlet_pfet_w1_l0p15_f1"]
@@ -36,7 +36,7 @@ LICON_OHMS = {"n": 185.0, "p": 585.0}
 BIAS = 0.9
 
 # Corner of the worst mos figure
-CORNER = {"process": "ff", "rescap": "res_low__cap_low", "res": "low", "cap": "low", "temp": -20}
+CORNER = {"process": "ff", "res": "low", "cap": "low", "temp": -20}
 
 # Lines of the extract section to make nearly lossless, one set per part of the path.
 # A value of 1 milliohm stands for zero, because extresist refuses a zero resistance.
@@ -148,25 +148,6 @@ def port_resistance(netlist, port):
     return float(voltages[kept.index(index[terminal])])
 
 
-def header():
-    """Return the model lines of the study corner, as signoff includes them."""
-    models = kit(MODELS)
-    continuous = models / "continuous"
-    lines = [f"* one-finger study at {CORNER['process']}, {CORNER['temp']} C",
-             ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
-             f".include {continuous}/parameters_fet_{CORNER['process']}.spice",
-             f".include {continuous}/parameters_res_{CORNER['res']}.spice",
-             f".include {continuous}/parameters_cap_{CORNER['cap']}.spice"]
-    lines += [f".include {continuous}/models_{kind}.spice"
-              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    lines += [f".include {models}/corners/{CORNER['process']}.spice",
-              f".include {models}/corners/{CORNER['process']}/specialized_cells.spice",
-              f".include {models}/rescap/{CORNER['rescap']}.spice",
-              f".include {models}/rescap/{CORNER['rescap']}__lin.spice",
-              f".temp {CORNER['temp']}"]
-    return lines
-
-
 def drain_current(folder, name, deck_lines):
     """Run one operating point and return the drain source's current in A."""
     path = folder / f"{name}.sp"
@@ -188,7 +169,8 @@ def drain_current_error(folder, array, netlist):
     reference = mos.schematic(array).replace(f".subckt {array.name} ", ".subckt reference ")
     source, bias = ("0", f"{BIAS}") if array.type == "n" else ("vdd", f"{1.8 - BIAS:g}")
     nets = {"D": "d", "G": "g", "S": source, "B": source}
-    common = header() + [extracted, reference, "Vdd vdd 0 1.8", f"Vd d 0 {bias}", f"Vg g 0 {bias}"]
+    common = models.header(CORNER, "one-finger study")
+    common += [extracted, reference, "Vdd vdd 0 1.8", f"Vd d 0 {bias}", f"Vg g 0 {bias}"]
     control = [".control", "set num_threads=1", "op", "print i(vd)", ".endc", ".end"]
 
     # Run the extracted cell and the schematic devices apart, each on its own drain source
