@@ -7,6 +7,7 @@ from pathlib import Path
 from gazlet import grid
 from gazlet.benches import mirror as mirror_bench
 from gazlet.benches import mos as mos_bench
+from gazlet.benches import pair as pair_bench
 from gazlet.benches import switch as switch_bench
 from gazlet.primitives.mirror import Mirror
 
@@ -14,6 +15,7 @@ from gazlet.primitives.mirror import Mirror
 BENCHES = {
     "mos": mos_bench.deck,
     "mirror": mirror_bench.deck,
+    "pair": pair_bench.deck,
     "switch": switch_bench.deck,
 }
 

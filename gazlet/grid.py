@@ -1,9 +1,10 @@
 """Signed-off parameter grid"""
 
-from gazlet.primitives import guardring, mirror, mos, switch
+from gazlet.primitives import guardring, mirror, mos, pair, switch
 from gazlet.primitives.guardring import RingCell
 from gazlet.primitives.mirror import Mirror
 from gazlet.primitives.mos import MosArray
+from gazlet.primitives.pair import Pair
 from gazlet.primitives.switch import Switch
 
 # MOS finger arrays, three points of each type
@@ -39,6 +40,12 @@ MIRRORS = [
     Mirror("gazlet_pmirror_w2_l1_1to4", "p", 2.0, 1.0, 4),
 ]
 
+# Common-centroid pairs, W 2 um and L 0.5 um: an nfet of two fingers a device and a pfet of four
+PAIRS = [
+    Pair("gazlet_npair_w2_l0p5_f2", "n", 2.0, 0.5, 2),
+    Pair("gazlet_ppair_w2_l0p5_f4", "p", 2.0, 0.5, 4),
+]
+
 # Charge-injection-cancelled switches: the smallest, whose half-size dummies are 0.42 um wide, and W 2 um
 SWITCHES = [
     Switch("gazlet_switch_w0p84_l0p15", 0.84, 0.15),
@@ -50,13 +57,14 @@ WRITERS = {
     MosArray: (mos.draw, mos.schematic),
     RingCell: (guardring.draw, guardring.schematic),
     Mirror: (mirror.draw, mirror.schematic),
+    Pair: (pair.draw, pair.schematic),
     Switch: (switch.draw, switch.schematic),
 }
 
 
 def cells():
     """Return every signed-off grid cell in the order of signoff/primitives.toml."""
-    return [*MOS, *RINGS, *MIRRORS, *SWITCHES]
+    return [*MOS, *RINGS, *MIRRORS, *PAIRS, *SWITCHES]
 
 
 def draw(cell):

@@ -71,6 +71,7 @@ RULES = {
     # Magic holds a poly contact 235 nm from p diffusion (licon.9 with psdm.5a), and n diffusion takes the same
     "poly_licon_diff_space": 235,
     "npc_licon_enclosure": 100,
+    "npc_space": 270,
     # Isolated tap: 120 nm on one pair of sides, taken on both here
     "licon_tap_enclosure": 120,
     "li_width": 170,
