@@ -77,6 +77,15 @@ class Drawing:
     def text(self, layer_pair, string, x, y):
         self.cell.shapes(self.layout.layer(*layer_pair)).insert(db.Text(string, x, y))
 
+    def labels(self):
+        """Return each label text of the top cell with the (layer, datatype) pairs it sits on."""
+        found = {}
+        for index in self.layout.layer_indexes():
+            info = self.layout.get_info(index)
+            for shape in self.cell.shapes(index).each(db.Shapes.STexts):
+                found.setdefault(shape.text.string, []).append((info.layer, info.datatype))
+        return found
+
     def extent(self, layers=None):
         """Return the box around every shape, or around those of the named layers."""
         chosen = [box for name, boxes in self.boxes.items() if layers is None or name in layers for box in boxes]

@@ -6,7 +6,7 @@ from fractions import Fraction
 from gazlet import tech
 from gazlet.layout import snap
 from gazlet.primitives import mos
-from gazlet.primitives.checks import ParameterError, check_choice, check_kit, check_range
+from gazlet.primitives.checks import ParameterError, check_choice, check_kit, check_range, check_whole
 from gazlet.primitives.mos import MosArray
 
 # Legal ratios and reference unit counts
@@ -41,10 +41,8 @@ class Mirror:
     def __post_init__(self):
         check_kit(self.kit)
         check_choice("type", self.type, ("n", "p"))
-        for name, (low, high) in (("ratio", RATIOS), ("reference_units", REFERENCE_UNITS)):
-            value = getattr(self, name)
-            if not isinstance(value, int) or isinstance(value, bool) or not low <= value <= high:
-                raise ParameterError(f"{name} must be a whole number from {low} to {high}, not {value!r}")
+        check_whole("ratio", self.ratio, *RATIOS)
+        check_whole("reference_units", self.reference_units, *REFERENCE_UNITS)
         if self.reference_units % 2 and self.output_units % 2:
             raise ParameterError(f"{self.reference_units} reference and {self.output_units} output units are both odd, "
                                  "so no pattern reads the same from both ends: make reference_units even")

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from gazlet import tech
 from gazlet.layout import Box, Drawing, cut_array, pin, snap
 from gazlet.layout.contacts import count, stretched, up_to_grid as up
-from gazlet.primitives.checks import ParameterError, check_kit, check_range, check_choice
+from gazlet.primitives.checks import ParameterError, check_choice, check_grid, check_kit, check_range, check_whole
 
 RULES = tech.RULES
 
@@ -25,6 +25,9 @@ MET1_END = 60
 
 # Tap strip, one contact row
 TAP_HEIGHT = RULES["licon_size"] + 2 * RULES["licon_tap_enclosure"]
+
+# Gate length step, so that the gate centre and its contacts stay on the grid
+GATE_GRID = (2 * tech.GRID_NM, ", so that the gate centre and its contacts stay on the grid")
 
 # Pitch of the met2 drain tracks
 TRACK_PITCH = RULES["via1_size"] + 2 * RULES["met2_via1_enclosure"] + RULES["met2_space"]
@@ -58,21 +61,12 @@ class MosArray:
         check_choice("type", self.type, ("n", "p"))
         check_range("w", self.w, *tech.MOS_LIMITS["w"], unit="um")
         check_range("l", self.l, *tech.MOS_LIMITS["l"], unit="um")
-        if not isinstance(self.fingers, int) or isinstance(self.fingers, bool):
-            raise ParameterError(f"fingers must be a whole number from {tech.MOS_LIMITS['fingers'][0]} "
-                                 f"to {tech.MOS_LIMITS['fingers'][1]}, not {self.fingers!r}")
-        check_range("fingers", self.fingers, *tech.MOS_LIMITS["fingers"])
+        check_whole("fingers", self.fingers, *tech.MOS_LIMITS["fingers"])
         if self.dummies and self.fingers % 2:
             raise ParameterError(f"fingers must be even with end dummies, so that both ends are source, not {self.fingers}")
         check_choice("gate_side", self.gate_side, ("top", "bottom"))
-        for name in ("w", "l"):
-            try:
-                snap(getattr(self, name))
-            except ValueError as error:
-                raise ParameterError(f"{name} = {getattr(self, name)} um is off the {tech.GRID_NM} nm grid") from error
-        if snap(self.l) % (2 * tech.GRID_NM):
-            raise ParameterError(f"l must be a multiple of {2 * tech.GRID_NM} nm, so that the gate centre "
-                                 f"and its contacts stay on the grid, not {self.l}")
+        check_grid("w", self.w)
+        check_grid("l", self.l, *GATE_GRID)
 
     @property
     def model(self):

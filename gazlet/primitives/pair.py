@@ -5,8 +5,8 @@ from dataclasses import dataclass
 from gazlet import tech
 from gazlet.layout import Box, Drawing, cut_array, pin, snap, stack
 from gazlet.layout.contacts import on_grid, stretched, up_to_grid as up
-from gazlet.primitives.checks import ParameterError, check_choice, check_kit, check_range
-from gazlet.primitives.mos import (LI_END, PAD_HEIGHT, PAD_WIDTH, REGION, STRIPE, TAP_GAP, TAP_HEIGHT,
+from gazlet.primitives.checks import ParameterError, check_choice, check_grid, check_kit, check_range, check_whole
+from gazlet.primitives.mos import (GATE_GRID, LI_END, PAD_HEIGHT, PAD_WIDTH, REGION, STRIPE, TAP_GAP, TAP_HEIGHT,
                                    body_tap, column_contacts, dummy_pad, implant)
 
 RULES = tech.RULES
@@ -59,20 +59,11 @@ class Pair:
         check_choice("type", self.type, ("n", "p"))
         check_range("w", self.w, MIN_WIDTH / 1000, tech.MOS_LIMITS["w"][1], unit="um")
         check_range("l", self.l, *tech.MOS_LIMITS["l"], unit="um")
-        if not isinstance(self.fingers, int) or isinstance(self.fingers, bool):
-            raise ParameterError(f"fingers must be a whole number from {FINGERS[0]} to {FINGERS[1]}, "
-                                 f"not {self.fingers!r}")
-        check_range("fingers", self.fingers, *FINGERS)
+        check_whole("fingers", self.fingers, *FINGERS)
         if self.fingers % 2:
             raise ParameterError(f"fingers must be even, half of each device in each row, not {self.fingers}")
-        for name in ("w", "l"):
-            try:
-                snap(getattr(self, name))
-            except ValueError as error:
-                raise ParameterError(f"{name} = {getattr(self, name)} um is off the {tech.GRID_NM} nm grid") from error
-        if snap(self.l) % (2 * tech.GRID_NM):
-            raise ParameterError(f"l must be a multiple of {2 * tech.GRID_NM} nm, so that the gate centre "
-                                 f"and its contacts stay on the grid, not {self.l}")
+        check_grid("w", self.w)
+        check_grid("l", self.l, *GATE_GRID)
 
     @property
     def model(self):

@@ -6,8 +6,8 @@ from functools import reduce
 from gazlet import tech
 from gazlet.layout import Box, Drawing, cut_array, pin, snap, stack
 from gazlet.layout.contacts import stretched, up_to_grid as up
-from gazlet.primitives.checks import ParameterError, check_kit, check_range
-from gazlet.primitives.mos import REGION, STRIPE, body_tap, column_contacts, implant
+from gazlet.primitives.checks import check_grid, check_kit, check_range
+from gazlet.primitives.mos import GATE_GRID, REGION, STRIPE, body_tap, column_contacts, implant
 
 RULES = tech.RULES
 
@@ -49,17 +49,8 @@ class Switch:
         low, high = tech.MOS_LIMITS["w"]
         check_range("w", self.w, 2 * low, high, unit="um")
         check_range("l", self.l, *tech.MOS_LIMITS["l"], unit="um")
-        for name in ("w", "l"):
-            try:
-                snap(getattr(self, name))
-            except ValueError as error:
-                raise ParameterError(f"{name} = {getattr(self, name)} um is off the {tech.GRID_NM} nm grid") from error
-        if snap(self.w) % (2 * tech.GRID_NM):
-            raise ParameterError(f"w must be a multiple of {2 * tech.GRID_NM} nm, so that the half-size "
-                                 f"dummies stay on the grid, not {self.w}")
-        if snap(self.l) % (2 * tech.GRID_NM):
-            raise ParameterError(f"l must be a multiple of {2 * tech.GRID_NM} nm, so that the gate centre "
-                                 f"and its contacts stay on the grid, not {self.l}")
+        check_grid("w", self.w, 2 * tech.GRID_NM, ", so that the half-size dummies stay on the grid")
+        check_grid("l", self.l, *GATE_GRID)
 
     @property
     def half(self):

@@ -1,19 +1,13 @@
 """One-finger contact study tests"""
 
-import importlib.util
-
 import pytest
 
 from gazlet.primitives.mos import MosArray
 
 
 @pytest.fixture(scope="module")
-def study(root):
-    path = root / "studies/contacts/one_finger.py"
-    spec = importlib.util.spec_from_file_location("one_finger", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def study(load_study):
+    return load_study("studies/contacts/one_finger.py")
 
 
 NETWORK = """\

@@ -3,7 +3,6 @@
 import re
 from fractions import Fraction
 
-import klayout.db as db
 import pytest
 
 from gazlet import benches, grid
@@ -13,14 +12,6 @@ from gazlet.primitives.checks import ParameterError
 from gazlet.primitives.mirror import Mirror
 from gazlet.primitives.mos import MosArray
 
-
-def labels(drawing):
-    """Return the label strings of a drawing."""
-    found = set()
-    for index in drawing.layout.layer_indexes():
-        for shape in drawing.cell.shapes(index).each(db.Shapes.STexts):
-            found.add(shape.text.string)
-    return found
 
 
 # Patterns worked out on paper: units 0 to n-1, reference "A" spread symmetrically
@@ -154,7 +145,7 @@ def test_schematic_lists_every_finger(cell):
 
 @pytest.mark.parametrize("cell", grid.MIRRORS, ids=[cell.name for cell in grid.MIRRORS])
 def test_drawing_labels_every_port(cell):
-    assert labels(mirror.draw(cell)) == set(cell.ports)
+    assert set(mirror.draw(cell).labels()) == set(cell.ports)
 
 
 def test_deck_feeds_every_mirror():

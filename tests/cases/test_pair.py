@@ -6,7 +6,6 @@ import shutil
 import subprocess
 from fractions import Fraction
 
-import klayout.db as db
 import pytest
 
 from gazlet.benches import pair as bench
@@ -23,14 +22,6 @@ def make(**changes):
     values.update(changes)
     return Pair(**values)
 
-
-def labels(drawing):
-    """Return the label strings of a drawing."""
-    found = set()
-    for index in drawing.layout.layer_indexes():
-        for shape in drawing.cell.shapes(index).each(db.Shapes.STexts):
-            found.add(shape.text.string)
-    return found
 
 
 def gate_fingers(drawing):
@@ -167,7 +158,7 @@ def test_rows_are_mirror_images():
 @pytest.mark.parametrize("type_", ["n", "p"])
 def test_every_port_is_labelled(type_):
     cell = make(type=type_)
-    assert labels(pair.draw(cell)) == set(cell.ports)
+    assert set(pair.draw(cell).labels()) == set(cell.ports)
 
 
 def test_drain_straps_have_equal_length():

@@ -1,6 +1,5 @@
 """Charge-injection-cancelled switch tests"""
 
-import importlib.util
 import re
 
 import klayout.db as db
@@ -24,12 +23,8 @@ def cell(**changes):
 
 
 @pytest.fixture(scope="module")
-def study(root):
-    path = root / "studies/switch/held_step.py"
-    spec = importlib.util.spec_from_file_location("held_step", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def study(load_study):
+    return load_study("studies/switch/held_step.py")
 
 
 # Parameter checks
@@ -116,19 +111,10 @@ def test_narrowest_dummies_print_their_width():
 
 # Drawing
 
-def labels(drawing):
-    """Return each label text of the top cell with its layer."""
-    found = {}
-    for index in drawing.layout.layer_indexes():
-        info = drawing.layout.get_info(index)
-        for shape in drawing.cell.shapes(index).each(db.Shapes.STexts):
-            found.setdefault(shape.text.string, []).append((info.layer, info.datatype))
-    return found
-
 
 @pytest.mark.parametrize("item", GRID, ids=lambda item: item.name)
 def test_every_port_is_labelled_once_on_its_metal(item):
-    found = labels(switch.draw(item))
+    found = switch.draw(item).labels()
     metals = {"IN": "met1", "OUT": "met1", "CLK": "met2", "CLKB": "met3", "VNB": "met1", "VPB": "met1"}
     print(f"{item.name}: labels {sorted(found)}")
     assert sorted(found) == sorted(item.ports)
