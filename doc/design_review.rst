@@ -97,7 +97,10 @@ row through the way it is printed.
        and the pending list say. Fault builds call build-only targets, and the
        CI time estimate is replaced by measured times with 25 % margin.
      - The ``faults`` check of ``signoff run`` in CI, and the measured CI time
-       table in ``doc/``. Both wait for the OTA and the channel.
+       table in ``doc/``. ``make cells`` is the build-only target, and the
+       first fault, one pair device's L changed, runs in the ``faults`` check
+       of ``signoff/primitives.toml`` and is caught by LVS. The OTA and
+       channel faults and the CI time table wait for those blocks.
    * - S6
      - The first input device, nfet 300/0.15 µm at 60 µA, gave 1031 to 1064 e-
        with Rf at ss/85 °C. That left 555 to 614 e- for the rest of the
@@ -122,7 +125,12 @@ row through the way it is printed.
        (20 kHz), the switch sizes and their dummies, and is read from a
        mismatch-free channel run at each corner.
      - The channel offset row at three corners, with the mismatch-free figure
-       printed beside it. The channel is not built yet.
+       printed beside it. The channel is not built yet. The switch primitive
+       with half-size dummies is built and holds the ``switch`` row.
+       ``studies/switch/held_step.py`` gives its held step on 1 pF at tt as
+       −0.015 mV with dummies and −0.253 mV without for the 0.84 µm switch,
+       and −0.048 and −0.661 mV for the 2 µm one. That is the step of one
+       edge, not the net charge of a whole period that this row budgets.
    * - M1
      - The pileup budget took the area of a CR-RC pulse as τ times its peak
        instead of e·τ. At a 2 kHz BLR corner a 3 fC pulse after 100 fC

@@ -7,8 +7,9 @@ second function writes the cell's SPICE subcircuit from the same parameters,
 without reading the layout back, so that LVS compares two independent views.
 All shapes lie on a 5 nm grid, and all lengths you pass are in µm.
 
-This page covers the primitives drawn so far: the MOS finger array and the
-p-tap and n-well guard rings.
+This page covers the primitives drawn so far: the MOS finger array, the
+interdigitated current mirror, the common-centroid differential pair, the
+charge-injection-cancelled switch, and the p-tap and n-well guard rings.
 
 MOS finger array
 ----------------
@@ -225,6 +226,290 @@ them is a grid cell, and a block that runs such a finger at this current
 density must budget the loss. The one-finger cells of the grid, W 1 µm and L 0.15 µm, read −2.1 % to −3.8 %
 over the three corners (table below).
 
+Interdigitated current mirror
+-----------------------------
+
+``gazlet.primitives.mirror.Mirror`` describes a 1:N current mirror of
+nfet_01v8 or pfet_01v8 in one finger row. The row is built from units. A
+unit is one drain region with a finger of width ``w`` and length ``l`` on
+each side, and neighbouring units share a source region. The reference has
+``reference_units`` units and the output ``ratio`` times as many. The
+reference drains also join the gate strap, so the reference is
+diode-connected inside the cell. One end dummy at each end, as in the MOS
+finger array, keeps the outer units' surroundings the same as the inner
+ones'.
+
+The units stand in a pattern that reads the same from both ends, so the
+reference and the output share one centroid along the row and a linear
+gradient shifts both alike. The reference units are spread evenly, with one
+in the middle when their count is odd. Such a pattern exists unless both
+unit counts are odd, so a 1:1 mirror takes two reference units. ``make
+layouts`` prints each mirror's pattern, with ``A`` for a reference unit and
+``B`` for an output unit, and the distance between the two centroids.
+
+.. code-block:: python
+
+   from gazlet.primitives import mirror
+
+   bias = mirror.Mirror("my_bias_mirror", "p", w=2.0, l=1.0, ratio=4)
+   print(bias.pattern, bias.centroid_error)   # BBABB 0.0
+   drawing = mirror.draw(bias)
+   text = mirror.schematic(bias)
+
+.. list-table:: Parameters
+   :header-rows: 1
+   :widths: 18 22 60
+
+   * - parameter
+     - legal values
+     - meaning
+   * - ``name``
+     - text
+     - cell and subcircuit name
+   * - ``type``
+     - ``"n"``, ``"p"``
+     - nfet_01v8 or pfet_01v8
+   * - ``w``
+     - 0.97 to 100 µm
+     - width of each finger. Below 0.97 µm the two drain tracks do not fit.
+   * - ``l``
+     - 0.15 to 20 µm
+     - gate length, a multiple of 10 nm
+   * - ``ratio``
+     - 1 to 16
+     - output units for each reference unit
+   * - ``reference_units``
+     - 1 to 8
+     - units of the reference. It must be even when the ratio is odd.
+   * - ``kit``
+     - ``"sky130"``
+     - the only kit gazlet draws for
+
+The row holds at most 64 fingers, so the two unit counts add up to 32 or
+less. A value outside its range raises ``ParameterError``.
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - port
+     - layer
+     - connection
+   * - ``IN``
+     - met2
+     - reference drain track, tied to every gate
+   * - ``OUT``
+     - met2
+     - output drain track
+   * - ``S``
+     - met1
+     - source bus
+   * - ``B``
+     - met1
+     - body tap strip
+
+The drawing is a ``MosArray`` row drawn by ``mos.draw`` with the net of each
+region given. Every drain net gets its own met2 track over the row, with a
+via1 on each of its stripes, so the two tracks carry the same via count per
+unit.
+
+Common-centroid differential pair
+---------------------------------
+
+``gazlet.primitives.pair.Pair`` describes a differential pair of two equal
+devices, A and B, of nfet_01v8 or pfet_01v8 with a common tail ``S``. Each
+device has ``fingers`` fingers of width ``w`` and length ``l``, half of them
+in each of two rows. The first row reads A B B A A B …, and the second is
+its complement B A A B B A …, so both devices share one centroid across the
+rows and along them. With two fingers a device the rows read A B and B A,
+the cross-coupled quad.
+
+Every gate has its drain on one side and the tail on the other, and each
+tail region lies between an A finger and a B finger. The rows therefore end
+in drains, and a dummy gate beyond each end drain carries its gate and outer
+diffusion on ``S``. The dummy is an off device from the end drain to the
+tail. The first row ends in A drains and the second in B drains, so each
+drain carries two dummies.
+
+Each row has three met2 tracks, one per drain and one for the tail, with a
+via1 on every region's stripe. Five met3 straps join the two rows. The drain
+straps lie one pitch either side of the tail strap and the gate straps two
+pitches out, so the routes of A and B are mirror images of each other about
+the cell's centre and have the same length. The gates of one device meet a
+poly strap on one side of a row and those of the other device a strap on the
+other side. One body tap lies below the first row.
+
+.. code-block:: python
+
+   from gazlet.primitives import pair
+
+   inputs = pair.Pair("my_input_pair", "p", w=2.0, l=0.5, fingers=4)
+   print(pair.pattern(inputs))   # (['A', 'B', 'B', 'A'], ['B', 'A', 'A', 'B'])
+   drawing = pair.draw(inputs)
+   text = pair.schematic(inputs)
+
+.. list-table:: Parameters
+   :header-rows: 1
+   :widths: 15 25 60
+
+   * - parameter
+     - legal values
+     - meaning
+   * - ``name``
+     - text
+     - cell and subcircuit name
+   * - ``type``
+     - ``"n"``, ``"p"``
+     - nfet_01v8 or pfet_01v8
+   * - ``w``
+     - 1.16 to 100 µm
+     - width of each finger. Below 1.16 µm the three tracks and their via1s
+       do not fit over the row.
+   * - ``l``
+     - 0.15 to 20 µm, a multiple of 10 nm
+     - gate length, of the dummies too
+   * - ``fingers``
+     - 2 to 32, even
+     - fingers of each device, half in each row
+   * - ``kit``
+     - ``"sky130"``
+     - the only kit gazlet draws for
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - port
+     - layer
+     - connection
+   * - ``DA``, ``DB``
+     - met3
+     - drains of A and B
+   * - ``GA``, ``GB``
+     - met3
+     - gates of A and B
+   * - ``S``
+     - met3
+     - common tail
+   * - ``B``
+     - met1
+     - body tap strip
+
+The schematic lists every finger and all four dummies, each dummy with its
+drain on the end drain and its gate and source on ``S``.
+
+Charge-injection-cancelled switch
+---------------------------------
+
+``gazlet.primitives.switch.Switch`` describes a transmission gate that joins
+``IN`` to ``OUT`` while ``CLK`` is high. The nfet_01v8 and the pfet_01v8 main
+devices are both ``w`` wide. On each side of the switch, and for each type,
+sits a half-size dummy of width ``w``/2 and the same length, with its source
+and drain both on that side's node. The dummies take the opposite clock
+phase, so when the switch opens they form their channels and take back the
+charge that the main devices release. The switch is the hold switch of the
+auto-zeroed OTA.
+
+The nfet row lies at the bottom and the pfet row, in its n-well, is its
+mirror image above. Each row holds three diffusion islands, the input-side
+dummy, the main device and the output-side dummy, so that no diffusion
+width changes next to a gate. The clock buses run between the rows, and met1
+rails carry ``IN`` on the left and ``OUT`` on the right from one row to the
+other.
+
+.. code-block:: python
+
+   from gazlet.primitives import switch
+
+   hold = switch.Switch("my_hold_switch", w=0.84, l=0.15)
+   drawing = switch.draw(hold)
+   text = switch.schematic(hold)
+
+.. list-table:: Parameters
+   :header-rows: 1
+   :widths: 15 25 60
+
+   * - parameter
+     - legal values
+     - meaning
+   * - ``name``
+     - text
+     - cell and subcircuit name
+   * - ``w``
+     - 0.84 to 100 µm, a multiple of 10 nm
+     - width of each main device. Each dummy is half as wide, so 0.84 µm
+       gives dummies of 0.42 µm, the narrowest the generators draw.
+   * - ``l``
+     - 0.15 to 20 µm, a multiple of 10 nm
+     - gate length of every device
+   * - ``kit``
+     - ``"sky130"``
+     - the only kit gazlet draws for
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - port
+     - layer
+     - connection
+   * - ``IN``
+     - met1
+     - input rail
+   * - ``OUT``
+     - met1
+     - output rail, the side of the hold capacitor
+   * - ``CLK``
+     - met2
+     - nfet main gate and pfet dummy gates. The switch is closed while it is
+       high.
+   * - ``CLKB``
+     - met3
+     - pfet main gate and nfet dummy gates, the complement of ``CLK``
+   * - ``VNB``
+     - met1
+     - p-tap of the nfets
+   * - ``VPB``
+     - met1
+     - n-tap of the pfets' n-well
+
+Drive ``CLKB`` as the exact complement of ``CLK``, with no gap or overlap
+between the two. A dummy whose phase lags lets part of the charge reach the
+hold node before it can take it back.
+
+The schematic lists all six devices. LVS keeps the dummies, whose source and
+drain share a net but whose gate does not, and matches them as devices of
+their own.
+
+Held step with and without dummies
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``studies/switch/held_step.py`` runs the switch bench on each grid point's
+schematic at tt, 27 °C, once as drawn and once with the four dummies taken
+out. The switch closes on 0.9 V for 1 µs and opens, and the table gives the
+voltage held on 1 pF less 0.9 V.
+
+.. list-table:: Held step on 1 pF, schematic, tt, 27 °C
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - cell
+     - with dummies (mV)
+     - without (mV)
+     - ratio
+   * - ``gazlet_switch_w0p84_l0p15``
+     - −0.0155
+     - −0.253
+     - 16.4
+   * - ``gazlet_switch_w2_l0p15``
+     - −0.0481
+     - −0.661
+     - 13.8
+
+Without dummies the step is negative, because at 0.9 V the electrons that
+the nfet releases outweigh the holes of the pfet. The dummies take back all
+but 6 % to 7 % of it.
+
 Guard rings
 -----------
 
@@ -298,6 +583,26 @@ Magic's full rules, LVS and extraction.
    * - ``gazlet_nwell_ring_w1``
      - n-well ring, width 1 µm, pitch 0.6 µm, around an nfet of 2 fingers
        of 2/0.5 µm, 0.5 µm margin
+   * - ``gazlet_nmirror_w2_l1_1to1``
+     - nfet mirror 1:1, fingers 2/1 µm, 2 reference units, units BAAB
+   * - ``gazlet_nmirror_w2_l1_1to2``
+     - nfet mirror 1:2, fingers 2/1 µm, units BAB
+   * - ``gazlet_nmirror_w2_l1_1to4``
+     - nfet mirror 1:4, fingers 2/1 µm, units BBABB
+   * - ``gazlet_pmirror_w2_l1_1to1``
+     - pfet mirror 1:1, fingers 2/1 µm, 2 reference units, units BAAB
+   * - ``gazlet_pmirror_w2_l1_1to2``
+     - pfet mirror 1:2, fingers 2/1 µm, units BAB
+   * - ``gazlet_pmirror_w2_l1_1to4``
+     - pfet mirror 1:4, fingers 2/1 µm, units BBABB
+   * - ``gazlet_npair_w2_l0p5_f2``
+     - nfet pair, fingers 2/0.5 µm, 2 fingers a device, rows AB and BA
+   * - ``gazlet_ppair_w2_l0p5_f4``
+     - pfet pair, fingers 2/0.5 µm, 4 fingers a device, rows ABBA and BAAB
+   * - ``gazlet_switch_w0p84_l0p15``
+     - switch, main devices 0.84/0.15 µm, dummies 0.42/0.15 µm
+   * - ``gazlet_switch_w2_l0p15``
+     - switch, main devices 2/0.15 µm, dummies 1/0.15 µm
 
 The mos bench
 ~~~~~~~~~~~~~
@@ -373,3 +678,140 @@ these reads as its twin does.
      - −1.22
      - −1.76
 
+
+The mirror bench
+~~~~~~~~~~~~~~~~
+
+``gazlet.benches.mirror`` writes ``build/bench/mirror.sp``. A bench current
+source feeds 10 µA for each reference unit into ``IN`` of an nfet mirror, or
+draws it from ``IN`` of a pfet mirror. An ideal bench follower holds ``OUT``
+at the voltage of ``IN``, so both devices see the same VDS, and a zero-volt
+source reads the output current. The deck prints ``ratio_error_pct``, the
+output current against the ratio times the input current, in percent, for
+each extracted mirror. The schematic's figure is printed as
+``reference_ratio_error_pct`` and stays below 1e-9 %. ``signoff`` judges
+``ratio_error_pct`` against the ``mirror`` row, ±2 %.
+
+.. list-table:: Extracted output current against the ratio times the input, in %, from ``signoff run signoff/primitives.toml``
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - cell
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``gazlet_nmirror_w2_l1_1to1``
+     - 0.167
+     - 0.149
+     - 0.188
+   * - ``gazlet_nmirror_w2_l1_1to2``
+     - 0.180
+     - 0.160
+     - 0.202
+   * - ``gazlet_nmirror_w2_l1_1to4``
+     - 0.070
+     - 0.063
+     - 0.079
+   * - ``gazlet_pmirror_w2_l1_1to1``
+     - 0.313
+     - 0.285
+     - 0.343
+   * - ``gazlet_pmirror_w2_l1_1to2``
+     - 0.321
+     - 0.292
+     - 0.351
+   * - ``gazlet_pmirror_w2_l1_1to4``
+     - 0.149
+     - 0.136
+     - 0.163
+
+The pair bench
+~~~~~~~~~~~~~~
+
+``gazlet.benches.pair`` writes ``build/bench/pair.sp``. Each pair runs
+with a bench tail current of 5 µA a finger and two equal bench load
+resistors that drop 0.4 V at balance. ``GA`` sits at the common mode, 1.0 V
+for an nfet pair and 0.5 V for a pfet pair, and an ideal bench amplifier of
+gain 10⁴ drives ``GB`` from the difference of the drains. At the operating
+point both loads then carry the same current, and the deck prints
+``offset_mv``, the voltage from ``GA`` to ``GB`` in mV. The schematic's figure
+is printed as ``reference_offset_mv``. ``signoff`` judges ``offset_mv``
+against the ``pair`` row, ±0.5 mV.
+
+Both grid pairs read below 10⁻⁸ mV at tt, ss_hot and ff_cold. Every tail
+region carries one A finger and one B finger, so the two devices share all
+their source wiring, and their drain wiring is a mirror image. A 1 % change
+of one bench load reads −0.64 mV on the same bench, which is ΔI/gm.
+
+Run with 40 mismatch samples at tt (``signoff sim signoff/primitives.toml
+pair --corner tt --samples 40``), the bench gives the offset spread of the
+drawn area. The Pelgrom figure below is √2 times the kit's matching
+constant for one device, ``sw_mm_vth0`` of
+``libs.tech/combined/continuous/models_global.spice`` (3.356 mV·µm for
+nfet_01v8, 5.856 mV·µm for pfet_01v8), over the square root of one device's
+gate area. The nfet model also scales that constant with W and L, by 1.285
+at 2/0.5 µm, and the last column includes that factor.
+
+.. list-table:: Offset sigma over 40 mismatch samples at tt, in mV
+   :header-rows: 1
+   :widths: 28 12 15 15 15 15
+
+   * - cell
+     - area a device
+     - extracted
+     - schematic
+     - Pelgrom
+     - Pelgrom with the model's factor
+   * - ``gazlet_npair_w2_l0p5_f2``
+     - 2 µm²
+     - 4.38
+     - 4.10
+     - 3.36
+     - 4.31
+   * - ``gazlet_ppair_w2_l0p5_f4``
+     - 4 µm²
+     - 3.73
+     - 4.18
+     - 4.14
+     - 4.14
+
+With 40 samples a sigma is known to about ±11 %, so both pairs agree with
+the model's Pelgrom figure.
+
+The switch bench
+~~~~~~~~~~~~~~~~
+
+``gazlet.benches.switch`` writes ``build/bench/switch.sp``. ``IN`` sits at
+0.9 V and ``OUT`` drives a 1 pF bench capacitor that starts at 0 V. ``CLK``
+rises at 100 ns with 200 ps edges and stays high for 1 µs, and ``CLKB`` is
+its exact complement. 400 ns after the switch opens, the deck prints
+``hold_error_mv``, the held voltage less 0.9 V in mV, for each extracted
+switch, and the schematic's figure as ``reference_step_mv``. ``signoff``
+judges ``hold_error_mv`` against the ``switch`` row, ±2 mV.
+
+.. list-table:: Extracted held voltage less 0.9 V, in mV, from ``signoff run signoff/primitives.toml``
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - cell
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``gazlet_switch_w0p84_l0p15``
+     - −0.0165
+     - −0.0147
+     - −0.0284
+   * - ``gazlet_switch_w2_l0p15``
+     - −0.0425
+     - −0.0523
+     - −0.0371
+
+Planted fault
+~~~~~~~~~~~~~
+
+``signoff/primitives.toml`` lists one ``[[fault]]``. The patch
+``tests/faults/pair_length.patch`` draws the B gates of the nfet pair with
+two fingers a device 20 nm shorter than L, in the layout generator only.
+``signoff`` applies it to a copy of the project, rebuilds the cells there with
+``make cells`` and must see LVS fail. LVS of ``gazlet_npair_w2_l0p5_f2``
+fails on the device's L, 0.48 µm drawn against 0.5 µm in the schematic.

@@ -2,7 +2,7 @@
 
 gazlet is a Python package that draws SKY130 analog blocks from its own parameterised layout primitives. Each primitive is a Python function that draws a klayout.db cell and, from the same parameters but separate code, writes the matching SPICE subcircuit. Product chips take the signed-off cells from this library instead of redrawing them for every tapeout.
 
-The first release holds the primitives, a charge readout channel for capacitive sensors and the ping-pong auto-zeroed OTA of its baseline restorer. This version draws the first primitives: the MOS finger array for nfet_01v8 and pfet_01v8, and the p-tap and n-well guard rings. `doc/primitives.rst` describes them.
+The first release holds the primitives, a charge readout channel for capacitive sensors and the ping-pong auto-zeroed OTA of its baseline restorer. This version draws the first primitives: the MOS finger array for nfet_01v8 and pfet_01v8, the interdigitated current mirror, the common-centroid ABBA differential pair, the charge-injection-cancelled switch, and the p-tap and n-well guard rings. `doc/primitives.rst` describes them.
 
 ## What you need
 
@@ -24,7 +24,7 @@ make        # install what is missing, build every layout and netlist, run signo
 make test   # run the tests
 ```
 
-`make layouts` only builds. It writes the GDS of every grid cell to `build/gds/`, its schematic to `build/spice/` and the bench decks to `build/bench/`. `make signoff` builds, then runs `signoff run` on each configuration in `signoff/`. Each run leaves its report in `build/signoff/NAME/report.json`.
+`make layouts` installs what is missing and then builds. `make cells` only builds, with no install, and is the build that `signoff` runs in the copy where it plants a fault. Both write the GDS of every grid cell to `build/gds/`, its schematic to `build/spice/` and the bench decks to `build/bench/`. `make signoff` builds, then runs `signoff run` on each configuration in `signoff/`. Each run leaves its report in `build/signoff/NAME/report.json`.
 
 ## Configurations
 
@@ -52,6 +52,7 @@ Each configuration includes its locked limits file, `signoff/NAME.limits.toml`, 
 | `tests/faults/` | deliberate test bug patches, which `signoff` applies to a copy of the project for each `[[fault]]` entry |
 | `studies/review/` | behavioural studies of the plan's review cases |
 | `studies/contacts/` | where the series resistance of a one-finger array comes from |
+| `studies/switch/` | the switch's held step with and without its dummies |
 | `doc/` | user guide and the design review table |
 
 ## Tests
