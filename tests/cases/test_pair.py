@@ -295,9 +295,8 @@ def test_fault_patch_touches_only_the_pair_generator(root):
     assert touched == removed == ["gazlet/primitives/pair.py"]
 
 
-@pytest.mark.skipif(shutil.which("patch") is None, reason="needs the patch tool")
 def test_fault_patch_shortens_one_device_of_one_pair(root, tmp_path):
-    # Apply the patch to a copy of the generator, never to the tree
+    # Apply the patch to a copy of the generator, never to the tree. Without the patch tool the test fails.
     target = tmp_path / "gazlet" / "primitives"
     target.mkdir(parents=True)
     shutil.copy(root / "gazlet" / "primitives" / "pair.py", target / "pair.py")

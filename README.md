@@ -12,6 +12,7 @@ The first release holds the primitives, a charge readout channel for capacitive 
 | Python 3.11 with pip | the package, its tests and the layout generators |
 | ngspice 45, Magic, netgen, KLayout | run by `signoff` |
 | the sky130A kit under `$PDK_ROOT` | device models and rule decks |
+| `patch` | plants each deliberate test bug in a copy of the project, for `signoff` and the tests |
 
 `signoff` is a tool the project needs but does not hold. Its last line gives the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
