@@ -243,9 +243,11 @@ The units stand in a pattern that reads the same from both ends, so the
 reference and the output share one centroid along the row and a linear
 gradient shifts both alike. The reference units are spread evenly, with one
 in the middle when their count is odd. Such a pattern exists unless both
-unit counts are odd, so a 1:1 mirror takes two reference units. ``make
-layouts`` prints each mirror's pattern, with ``A`` for a reference unit and
-``B`` for an output unit, and the distance between the two centroids.
+unit counts are odd, so a 1:1 mirror takes two reference units. You may
+also give the pattern yourself, and the centroids then lie as far apart as
+your pattern puts them. ``make layouts`` prints each mirror's pattern, with
+``A`` for a reference unit and ``B`` for an output unit, and the distance
+between the two centroids.
 
 .. code-block:: python
 
@@ -280,7 +282,13 @@ layouts`` prints each mirror's pattern, with ``A`` for a reference unit and
      - output units for each reference unit
    * - ``reference_units``
      - 1 to 8
-     - units of the reference. It must be even when the ratio is odd.
+     - units of the reference. It must be even when the ratio is odd, unless
+       you give the pattern.
+   * - ``pattern``
+     - ``""`` or a text of ``A`` and ``B``
+     - unit order from left to right, with as many ``A`` as reference units
+       and ``B`` as output units. Left empty, the generator picks the
+       symmetric pattern.
    * - ``kit``
      - ``"sky130"``
      - the only kit gazlet draws for

@@ -26,8 +26,9 @@ class Mirror:
 
     A unit is one drain region with a finger of width w and length l on each side. The reference
     has reference_units units and the output ratio times as many, so the output carries ratio times
-    the input current. The units stand in one row with one end dummy at each side, in a pattern
-    that is the same read from either end, so that both devices share one centroid.
+    the input current. The units stand in one row with one end dummy at each side. pattern gives
+    their order from left to right, "A" for a reference unit and "B" for an output unit. Left empty,
+    it is the pattern that reads the same from either end, so that both devices share one centroid.
     """
 
     name: str
@@ -36,6 +37,7 @@ class Mirror:
     l: float
     ratio: int
     reference_units: int = 1
+    pattern: str = ""
     kit: str = tech.KIT
 
     def __post_init__(self):
@@ -43,9 +45,16 @@ class Mirror:
         check_choice("type", self.type, ("n", "p"))
         check_whole("ratio", self.ratio, *RATIOS)
         check_whole("reference_units", self.reference_units, *REFERENCE_UNITS)
-        if self.reference_units % 2 and self.output_units % 2:
-            raise ParameterError(f"{self.reference_units} reference and {self.output_units} output units are both odd, "
-                                 "so no pattern reads the same from both ends: make reference_units even")
+        if not self.pattern:
+            if self.reference_units % 2 and self.output_units % 2:
+                raise ParameterError(f"{self.reference_units} reference and {self.output_units} output units are both "
+                                     "odd, so no pattern reads the same from both ends: make reference_units even "
+                                     "or give the pattern")
+            object.__setattr__(self, "pattern", interdigitate(self.reference_units, self.output_units))
+        if not isinstance(self.pattern, str) or set(self.pattern) - {"A", "B"} or \
+                (self.pattern.count("A"), self.pattern.count("B")) != (self.reference_units, self.output_units):
+            raise ParameterError(f"pattern must hold {self.reference_units} A and {self.output_units} B units "
+                                 f"and nothing else, not {self.pattern!r}")
         check_range("w", self.w, MIN_WIDTH, tech.MOS_LIMITS["w"][1], unit="um")
 
         # Check the finger array that holds the units
@@ -71,11 +80,6 @@ class Mirror:
     @property
     def devices(self):
         return self.array.devices
-
-    @property
-    def pattern(self):
-        """Return the unit order from left to right, "A" for the reference and "B" for the output."""
-        return interdigitate(self.reference_units, self.output_units)
 
     @property
     def centroid_error(self):

@@ -3,9 +3,10 @@
 import re
 from fractions import Fraction
 
+import klayout.db as db
 import pytest
 
-from gazlet import benches, grid
+from gazlet import benches, grid, tech
 from gazlet.benches import mirror as bench
 from gazlet.primitives import mirror, mos
 from gazlet.primitives.checks import ParameterError
@@ -62,12 +63,51 @@ def test_grid_mirrors_share_one_centroid(cell):
     assert cell.centroid_error == 0
 
 
-def test_centroid_error_is_in_micrometres():
-    # A unit of two 1 um fingers spans two regions of 0.41 um and two gates
-    cell = Mirror("test_mirror", "n", 2.0, 1.0, 2)
-    pitch = 2 * (0.41 + 1.0)
-    assert mirror.centroid_offset("AB") * pitch == pytest.approx(-2.82)
-    assert cell.centroid_error == 0.0
+def drawn_centroid_error(cell):
+    """Return the reference drains' mean x less the output drains' mean x, in um, from the drawing's via1s."""
+    drawing = mirror.draw(cell)
+    layer = drawing.layout.layer(*tech.LABEL_LAYERS["met2"])
+    tracks = {shape.text.string: shape.text.y for shape in drawing.cell.shapes(layer).each(db.Shapes.STexts)}
+    drains = {net: [] for net in ("IN", "OUT")}
+    for via in drawing.boxes["via1"]:
+        for net, y in tracks.items():
+            if via.bottom <= y <= via.top:
+                drains[net].append(via.centre[0])
+    assert len(drains["IN"]) == cell.reference_units and len(drains["OUT"]) == cell.output_units
+    mean = {net: sum(places) / len(places) for net, places in drains.items()}
+    return (mean["IN"] - mean["OUT"]) / 1000
+
+
+def test_centroid_error_matches_the_drawing():
+    # A unit spans two regions of 0.29 um and two gates of 1 um, 2.58 um in all
+    given = Mirror("test_mirror", "n", 2.0, 1.0, 1, reference_units=2, pattern="ABAB")
+    assert given.centroid_error == pytest.approx(-2.58)
+    assert drawn_centroid_error(given) == pytest.approx(-2.58, abs=0.005)
+    for cell in grid.MIRRORS:
+        print(f"{cell.name}: drawn {drawn_centroid_error(cell):.3f} um, calculated {cell.centroid_error:.3f} um")
+        assert drawn_centroid_error(cell) == pytest.approx(cell.centroid_error, abs=0.005)
+
+
+def test_given_pattern_sets_the_centroid_error():
+    # ABAB: reference at 0 and 2, output at 1 and 3, one unit of 2.58 um apart
+    cell = Mirror("test_mirror", "n", 2.0, 1.0, 1, reference_units=2, pattern="ABAB")
+    assert cell.pattern == "ABAB"
+    assert cell.centroid_error == pytest.approx(-2.58)
+    swapped = Mirror("test_mirror", "n", 2.0, 1.0, 1, reference_units=2, pattern="BABA")
+    assert swapped.centroid_error == pytest.approx(2.58)
+
+
+def test_given_pattern_allows_odd_counts():
+    # One reference and one output unit have no symmetric pattern, but AB is a legal row
+    cell = Mirror("test_mirror", "n", 2.0, 1.0, 1, pattern="AB")
+    assert cell.centroid_error == pytest.approx(-2.58)
+    assert mirror.region_nets(cell) == ["S", "S", "IN", "S", "OUT", "S", "S"]
+
+
+@pytest.mark.parametrize("pattern", ["AAB", "ABBB", "ABC", "A B", 12, "abab"])
+def test_given_pattern_with_other_units_fails(pattern):
+    with pytest.raises(ParameterError, match="pattern must hold"):
+        Mirror("test_mirror", "n", 2.0, 1.0, 1, reference_units=2, pattern=pattern)
 
 
 def test_grid_holds_the_three_ratios_of_each_type():
