@@ -18,18 +18,19 @@ def reference(cell, schematic):
     return schematic.replace(header, f".subckt {reference_name(cell)} ")
 
 
-def deck(title, writer, cells, schematic, instance, measure, analysis="op"):
+def deck(title, writer, cells, schematic, instance, measure, analysis="op", sources=("Vdd vdd 0 {vdd}",)):
     """Return a bench deck that runs each cell, extracted, beside its own schematic devices.
 
     instance(prefix, index, cell, subcircuit) returns the lines that bias one copy, where prefix is
     "cell" for the extracted cell and "reference" for the schematic. measure(index, cell) returns the
-    control lines that print the cell's figures after the analysis.
+    control lines that print the cell's figures after the analysis. sources are the bench's shared
+    sources, the supply first.
     """
     if not cells:
         raise ValueError(f"{writer}: no cells to measure")
     lines = [f"* {title}",
-             f"* Written by {writer} from gazlet.grid; do not edit.",
-             "Vdd vdd 0 {vdd}"]
+             f"* Written by {writer}; do not edit.",
+             *sources]
     for index, cell in enumerate(cells):
         lines.append(f"* {cell.name}")
         lines += instance("cell", index, cell, cell.name)

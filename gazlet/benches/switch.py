@@ -1,7 +1,6 @@
 """Switch hold step bench"""
 
-from gazlet import grid
-from gazlet.benches import reference, reference_name
+from gazlet import benches, grid
 
 # Input level, which the hold capacitor must keep, in volts
 INPUT = 0.9
@@ -53,11 +52,15 @@ def measure(label, figure):
             f"print {figure}"]
 
 
+def transient():
+    return f"tran {EDGE} {STOP} 0 {MAX_STEP}"
+
+
 def control(measures):
     """Return the control block: one thread, the transient, then the measures."""
     return [".control",
             "set num_threads=1",
-            f"tran {EDGE} {STOP} 0 {MAX_STEP}",
+            transient(),
             *measures,
             ".endc"]
 
@@ -65,22 +68,15 @@ def control(measures):
 def deck(cells=None):
     """Write the bench deck for a list of switch cells, by default every one of the grid."""
     cells = cells or grid.SWITCHES
-    lines = ["* switch bench: held voltage of each extracted switch on 1 pF after it closes on 0.9 V for 1 us",
-             "* Written by gazlet.benches.switch. Do not edit.",
-             *stimulus()]
-    for index, cell in enumerate(cells):
-        lines.append(f"* {cell.name}")
-        lines += instance(f"cell{index}", cell.name)
-        lines += instance(f"reference{index}", reference_name(cell))
-    for cell in cells:
-        lines.append(reference(cell, grid.schematic(cell)).rstrip("\n"))
+
+    # Name each copy by its role and index
+    def copy(prefix, index, cell, subcircuit):
+        return instance(f"{prefix}{index}", subcircuit)
 
     # Judge the extracted cells, and print the schematic's step under a name of its own
-    measures = []
-    for index, cell in enumerate(cells):
-        measures += [f"echo cell {cell.name}",
-                     *measure(f"reference{index}", "reference_step_mv"),
-                     *measure(f"cell{index}", "hold_error_mv")]
-    lines += control(measures)
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
+    def figures(index, cell):
+        return [*measure(f"reference{index}", "reference_step_mv"), *measure(f"cell{index}", "hold_error_mv")]
+
+    return benches.deck("switch bench: held voltage of each extracted switch on 1 pF after it closes on 0.9 V for 1 us",
+                        "gazlet.benches.switch", cells, grid.schematic, copy, figures,
+                        analysis=transient(), sources=stimulus())

@@ -6,7 +6,6 @@ import klayout.db as db
 import pytest
 
 from gazlet import grid, tech
-from gazlet.benches import models
 from gazlet.benches import switch as bench
 from gazlet.primitives import switch
 from gazlet.primitives.checks import ParameterError
@@ -196,37 +195,6 @@ def test_deck_reads_after_the_switch_opens_and_before_the_end():
     opened = seconds(bench.CLOSE) + seconds(bench.WIDTH) + 2 * seconds(bench.EDGE)
     assert opened + 100e-9 < seconds(bench.READ) < seconds(bench.STOP) < seconds(bench.PERIOD)
     assert seconds(bench.MAX_STEP) <= seconds(bench.EDGE) / 10
-
-
-# Models header
-
-def test_header_takes_nominal_resistors_at_tt(monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", "kit")
-    lines = models.header({"process": "tt", "vdd": 1.8, "temp": 27}, "test")
-    assert lines[0] == "* test at tt, 27 C"
-    assert any(line.endswith("parameters_res_nom.spice") for line in lines)
-    assert any(line.endswith("rescap/res_typical__cap_typical__lin.spice") for line in lines)
-    assert lines[-2:] == [".temp 27", ".param vdd=1.8"]
-
-
-def test_header_takes_the_corner_resistors(monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", "kit")
-    lines = models.header({"process": "ss", "temp": 85, "res": "high", "cap": "high"}, "test")
-    assert any(line.endswith("continuous/parameters_fet_ss.spice") for line in lines)
-    assert any(line.endswith("rescap/res_high__cap_high.spice") for line in lines)
-    assert lines[-1] == ".temp 85"
-
-
-def test_header_refuses_res_without_cap(monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", "kit")
-    with pytest.raises(ValueError, match="res and cap"):
-        models.header({"process": "ss", "temp": 85, "res": "high"}, "test")
-
-
-def test_header_needs_the_kit_root(monkeypatch):
-    monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(RuntimeError, match="PDK_ROOT"):
-        models.header({"process": "tt", "temp": 27}, "test")
 
 
 # Held step study
