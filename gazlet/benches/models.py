@@ -1,7 +1,10 @@
 """Kit models for the project's own ngspice runs"""
 
+import math
 import os
+import re
 import shutil
+import subprocess
 from pathlib import Path
 
 from gazlet import tech
@@ -69,3 +72,33 @@ def spiceinit(folder):
     path = Path(folder) / ".spiceinit"
     shutil.copyfile(kit_models() / SPINIT, path)
     return path
+
+
+def run(folder, name, text):
+    """Write a deck as NAME.sp in a run folder, run ngspice on it there, and return its output.
+
+    The folder gets the kit's start-up file first. A non-zero exit raises RuntimeError with the
+    end of the output.
+    """
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    spiceinit(folder)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    if result.returncode:
+        raise RuntimeError(f"ngspice failed on {path}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return result.stdout
+
+
+def figure(output, name):
+    """Return the value that ngspice printed once as 'name = value'; refuse a missing or garbled one."""
+    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", output, re.M)
+    if len(found) != 1:
+        raise RuntimeError(f"ngspice printed {name} {len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError as error:
+        raise RuntimeError(f"ngspice printed {name} = {found[0]!r}, not a number") from error
+    if not math.isfinite(value):
+        raise RuntimeError(f"ngspice printed {name} = {found[0]}")
+    return value

@@ -1,9 +1,7 @@
 """Held step with and without dummies"""
 
 import argparse
-import math
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -52,25 +50,11 @@ def deck(cells):
     return "\n".join(lines) + "\n"
 
 
-def figure(output, name):
-    """Return the value that ngspice printed as 'name = value'; refuse a missing or garbled one."""
-    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", output, re.M)
-    if len(found) != 1:
-        raise RuntimeError(f"ngspice printed {name} {len(found)} times, not once")
-    try:
-        value = float(found[0])
-    except ValueError as error:
-        raise RuntimeError(f"ngspice printed {name} = {found[0]!r}, not a number") from error
-    if not math.isfinite(value):
-        raise RuntimeError(f"ngspice printed {name} = {found[0]}")
-    return value
-
-
 def steps(output, cells):
     """Return (with dummies, without dummies, ratio) in mV for each cell from the ngspice output."""
     results = []
     for index, _ in enumerate(cells):
-        drawn, bare = figure(output, f"drawn{index}_mv"), figure(output, f"bare{index}_mv")
+        drawn, bare = models.figure(output, f"drawn{index}_mv"), models.figure(output, f"bare{index}_mv")
         if drawn == 0:
             raise RuntimeError(f"drawn{index}_mv is exactly 0 mV, so the ratio has no meaning")
         results.append((drawn, bare, bare / drawn))
@@ -79,13 +63,7 @@ def steps(output, cells):
 
 def run(folder, cells):
     """Run the study deck once in folder and return the ngspice output."""
-    path = folder / "held_step.sp"
-    path.write_text(deck(cells))
-    models.spiceinit(folder)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    if result.returncode:
-        raise RuntimeError(f"ngspice failed on {path}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return result.stdout
+    return models.run(folder, "held_step", deck(cells))
 
 
 def main(argv=None):
