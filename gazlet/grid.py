@@ -1,7 +1,8 @@
 """Signed-off parameter grid"""
 
-from gazlet.primitives import guardring, mirror, mos, pair, switch
+from gazlet.primitives import guardring, island, mirror, mos, pair, switch
 from gazlet.primitives.guardring import RingCell
+from gazlet.primitives.island import Island
 from gazlet.primitives.mirror import Mirror
 from gazlet.primitives.mos import MosArray
 from gazlet.primitives.pair import Pair
@@ -27,6 +28,14 @@ RINGS = [
              MosArray("gazlet_nwell_ring_w0p48_device", "n", 1.0, 0.15, 1)),
     RingCell("gazlet_nwell_ring_w1", "nwell", 1.0, 0.6,
              MosArray("gazlet_nwell_ring_w1_device", "n", 2.0, 0.5, 2), margin=0.5),
+]
+
+# Deep n-well islands, two points, each around one nfet array without its own tap
+ISLANDS = [
+    Island("gazlet_dnw_island_w1_l0p15_f1",
+           MosArray("gazlet_dnw_island_w1_l0p15_f1_device", "n", 1.0, 0.15, 1, tap=False), 0.85, 0.41, 0.36),
+    Island("gazlet_dnw_island_w2_l0p5_f4",
+           MosArray("gazlet_dnw_island_w2_l0p5_f4_device", "n", 2.0, 0.5, 4, tap=False), 1.2, 0.8, 0.5, margin=0.5),
 ]
 
 # Current mirrors 1:1, 1:2 and 1:4 of each type. The 1:1 mirrors take two reference units,
@@ -56,6 +65,7 @@ SWITCHES = [
 WRITERS = {
     MosArray: (mos.draw, mos.schematic),
     RingCell: (guardring.draw, guardring.schematic),
+    Island: (island.draw, island.schematic),
     Mirror: (mirror.draw, mirror.schematic),
     Pair: (pair.draw, pair.schematic),
     Switch: (switch.draw, switch.schematic),
@@ -64,7 +74,7 @@ WRITERS = {
 
 def cells():
     """Return every signed-off grid cell in the order of signoff/primitives.toml."""
-    return [*MOS, *RINGS, *MIRRORS, *PAIRS, *SWITCHES]
+    return [*MOS, *RINGS, *ISLANDS, *MIRRORS, *PAIRS, *SWITCHES]
 
 
 def draw(cell):

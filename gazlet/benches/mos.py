@@ -27,7 +27,7 @@ def measure(index, cell):
 
 
 def deck(cells=None):
-    """Write the bench deck for every MOS array and ring cell of the grid."""
-    cells = cells or [*grid.MOS, *grid.RINGS]
-    return benches.deck("mos bench: drain current of each extracted MOS array and ring cell against its own schematic devices",
+    """Write the bench deck for every MOS array, ring and island cell of the grid."""
+    cells = cells or [*grid.MOS, *grid.RINGS, *grid.ISLANDS]
+    return benches.deck("mos bench: drain current of each extracted MOS array, ring and island cell against its own schematic devices",
                         "gazlet.benches.mos", cells, grid.schematic, instance, measure)

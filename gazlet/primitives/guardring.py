@@ -6,7 +6,7 @@ from gazlet import tech
 from gazlet.layout import Box, Drawing, pin, snap
 from gazlet.layout.contacts import LEVELS, on_grid, up_to_grid
 from gazlet.primitives import mos
-from gazlet.primitives.checks import ParameterError, check_choice, check_kit, check_range
+from gazlet.primitives.checks import ParameterError, check_choice, check_grid, check_kit, check_range
 
 RULES = tech.RULES
 
@@ -142,6 +142,7 @@ class RingCell:
         check_kit(self.kit)
         check_choice("ring_kind", self.ring_kind, ("ptap", "nwell"))
         check_range("margin", self.margin, 0.0, 20.0, unit="um")
+        check_grid("margin", self.margin)
         if self.ring_kind == "ptap" and (self.device.tap or self.device.type != "n"):
             raise ParameterError("a p-tap ring cell holds an nfet array drawn without its own tap (tap = False)")
         if self.ring_kind == "nwell" and not self.device.tap:

@@ -7,10 +7,10 @@ from gazlet.benches import mos as bench
 
 
 # Cells that the mos bench measures
-MOS_CELLS = [*grid.MOS, *grid.RINGS]
+MOS_CELLS = [*grid.MOS, *grid.RINGS, *grid.ISLANDS]
 
 
-def test_deck_measures_every_mos_and_ring_cell():
+def test_deck_measures_every_mos_ring_and_island_cell():
     deck = bench.deck()
     for cell in MOS_CELLS:
         assert re.search(rf"^Xcell\d+ .* {cell.name}$", deck, re.M), cell.name

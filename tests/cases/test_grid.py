@@ -45,10 +45,11 @@ def test_grid_meets_the_issue_points():
         assert any(a.l == 1.0 and a.fingers == 8 and a.w >= 2.0 for a in points)
     for kind in ("ptap", "nwell"):
         assert len([ring for ring in grid.RINGS if ring.ring_kind == kind]) >= 2
+    assert len(grid.ISLANDS) >= 2
 
 
 def test_names_are_unique():
-    names = [cell.name for cell in CELLS] + [ring.device.name for ring in grid.RINGS]
+    names = [cell.name for cell in CELLS] + [cell.device.name for cell in [*grid.RINGS, *grid.ISLANDS]]
     assert len(names) == len(set(names))
 
 

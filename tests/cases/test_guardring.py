@@ -80,3 +80,8 @@ def test_nwell_ring_cell_has_its_own_port():
 def test_widths_in_5_nm_steps_draw_on_the_grid(width):
     cell = RingCell("test_ring", "nwell", width, 0.36, MosArray("test_ring_device", "n", 1.0, 0.15, 1))
     guardring.draw(cell)
+
+
+def test_ring_cell_refuses_a_margin_off_the_grid():
+    with pytest.raises(ParameterError, match="margin = 0.0001 um is off the 5 nm grid"):
+        RingCell("test_ring", "ptap", 0.41, 0.36, MosArray("test_ring_device", "n", 1.0, 0.15, 1, tap=False), margin=0.0001)
