@@ -8,6 +8,7 @@ from gazlet import grid
 from gazlet.benches import mirror as mirror_bench
 from gazlet.benches import mos as mos_bench
 from gazlet.benches import pair as pair_bench
+from gazlet.benches import resistor as resistor_bench
 from gazlet.benches import switch as switch_bench
 from gazlet.primitives.mirror import Mirror
 
@@ -17,6 +18,7 @@ BENCHES = {
     "mirror": mirror_bench.deck,
     "pair": pair_bench.deck,
     "switch": switch_bench.deck,
+    "resistor": resistor_bench.deck,
 }
 
 

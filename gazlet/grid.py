@@ -1,11 +1,12 @@
 """Signed-off parameter grid"""
 
-from gazlet.primitives import guardring, island, mirror, mos, pair, switch
+from gazlet.primitives import guardring, island, mirror, mos, pair, resistor, switch
 from gazlet.primitives.guardring import RingCell
 from gazlet.primitives.island import Island
 from gazlet.primitives.mirror import Mirror
 from gazlet.primitives.mos import MosArray
 from gazlet.primitives.pair import Pair
+from gazlet.primitives.resistor import Resistor
 from gazlet.primitives.switch import Switch
 
 # MOS finger arrays, three points of each type
@@ -61,6 +62,13 @@ SWITCHES = [
     Switch("gazlet_switch_w2_l0p15", 2.0, 0.15),
 ]
 
+# Segmented res_xhigh_po resistors, one point per width, the first of 114 squares
+RESISTORS = [
+    Resistor("gazlet_xres_w0p35_l10_s4", 0.35, 10.0, 4),
+    Resistor("gazlet_xres_w0p69_l5_s3", 0.69, 5.0, 3),
+    Resistor("gazlet_xres_w1p41_l20_s2", 1.41, 20.0, 2),
+]
+
 # Drawing and schematic functions of each cell kind
 WRITERS = {
     MosArray: (mos.draw, mos.schematic),
@@ -69,12 +77,13 @@ WRITERS = {
     Mirror: (mirror.draw, mirror.schematic),
     Pair: (pair.draw, pair.schematic),
     Switch: (switch.draw, switch.schematic),
+    Resistor: (resistor.draw, resistor.schematic),
 }
 
 
 def cells():
     """Return every signed-off grid cell in the order of signoff/primitives.toml."""
-    return [*MOS, *RINGS, *ISLANDS, *MIRRORS, *PAIRS, *SWITCHES]
+    return [*MOS, *RINGS, *ISLANDS, *MIRRORS, *PAIRS, *SWITCHES, *RESISTORS]
 
 
 def draw(cell):

@@ -28,6 +28,10 @@ LAYERS = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "capm": (89, 44),
+    "poly_resistor": (66, 13),
+    "rpm": (86, 20),
+    "urpm": (79, 20),
 }
 
 # Pin and label purposes of each routing layer

@@ -41,6 +41,6 @@ def measure(index, cell):
 
 def deck(cells=None):
     """Write the bench deck for every current mirror of the grid."""
-    cells = cells or grid.MIRRORS
+    cells = grid.MIRRORS if cells is None else cells
     return benches.deck("mirror bench: output current of each extracted mirror against the ratio times its input",
                         "gazlet.benches.mirror", cells, grid.schematic, instance, measure)

@@ -28,6 +28,6 @@ def measure(index, cell):
 
 def deck(cells=None):
     """Write the bench deck for every MOS array, ring and island cell of the grid."""
-    cells = cells or [*grid.MOS, *grid.RINGS, *grid.ISLANDS]
+    cells = [*grid.MOS, *grid.RINGS, *grid.ISLANDS] if cells is None else cells
     return benches.deck("mos bench: drain current of each extracted MOS array, ring and island cell against its own schematic devices",
                         "gazlet.benches.mos", cells, grid.schematic, instance, measure)

@@ -67,7 +67,7 @@ def control(measures):
 
 def deck(cells=None):
     """Write the bench deck for a list of switch cells, by default every one of the grid."""
-    cells = cells or grid.SWITCHES
+    cells = grid.SWITCHES if cells is None else cells
 
     # Name each copy by its role and index
     def copy(prefix, index, cell, subcircuit):

@@ -10,6 +10,11 @@ from gazlet import grid
 
 CELLS = grid.cells()
 
+# Cells of passive devices, which hold no MOS device, and those of them extracted without resistance
+PASSIVE = (grid.Resistor,)
+CAPACITANCE_ONLY = ()
+MOS_CELLS = [cell for cell in CELLS if not isinstance(cell, PASSIVE)]
+
 
 def gate_count(drawing):
     """Count the channels that the layout draws: poly over diffusion, each merged piece once."""
@@ -23,7 +28,7 @@ def schematic_count(text):
     return len(re.findall(r"^X\S* .* sky130_fd_pr__[np]fet_01v8 ", text, re.M))
 
 
-@pytest.mark.parametrize("cell", CELLS, ids=[cell.name for cell in CELLS])
+@pytest.mark.parametrize("cell", MOS_CELLS, ids=[cell.name for cell in MOS_CELLS])
 def test_schematic_and_layout_agree_on_device_count(cell):
     drawn = gate_count(grid.draw(cell))
     written = schematic_count(grid.schematic(cell))
@@ -53,11 +58,11 @@ def test_names_are_unique():
     assert len(names) == len(set(names))
 
 
-def test_every_mos_cell_is_extracted_with_wire_resistance(root):
+def test_cells_are_extracted_with_wire_resistance_unless_listed(root):
     configuration = tomllib.loads((root / "signoff/primitives.toml").read_text())
     default = configuration["library"].get("parasitics", "c")
     own = {entry["name"]: entry.get("parasitics", default) for entry in configuration.get("cell", [])}
     for cell in CELLS:
         parasitics = own.get(cell.name, default)
-        print(f"{cell.name}: {cell.devices} MOS devices, parasitics {parasitics}")
-        assert cell.devices == 0 or parasitics == "rc", cell.name
+        print(f"{cell.name}: {type(cell).__name__}, parasitics {parasitics}")
+        assert parasitics == ("c" if isinstance(cell, CAPACITANCE_ONLY) else "rc"), cell.name
