@@ -174,6 +174,22 @@ row through the way it is printed.
        nulling time constants.
      - The OTA offset row and the channel offset and ripple rows. None is
        built yet.
+   * - F2
+     - Found while building the resistor primitive. ngspice gives the
+       res_xhigh_po body no temperature coefficient, as well as no thermal
+       noise. Its DC resistance at 85 °C is within 0.1 % of its value at
+       27 °C, where the kit's model card asks for about −0.25 %/K, or 15 %
+       less. Every time constant set by this resistor looks fixed over
+       temperature in simulation.
+     - design constraint
+     - The bench noise sources of ``gazlet.benches.noise`` take no
+       temperature coefficient, so that they match the simulated body. The
+       channel budgets the drift of Rc·Cc and Rs·Cs over temperature from the
+       model card, since no corner run shows it. Rf·Cf and Rpz·Cc use the same
+       resistor and capacitor, so their match does not depend on it.
+     - ``tests/cases/test_noise.py`` checks the body's resistance at 27 and
+       85 °C, and fails if ngspice starts to apply the coefficient. The
+       channel's peaking-time budget is not written yet.
 
 Cases of issue 6
 ----------------
@@ -233,6 +249,9 @@ run each study and lists everything it printed.
        in case 1, raises the two resistors to 519 e-.
      - Label the shaper's summing node and the BLR filter node in the top
        cell, and give every res_xhigh_po body on them its 4kT/R bench source.
+       ``gazlet.benches.noise`` writes those sources, and
+       ``tests/cases/test_noise.py`` shows kT/C within 5 % with them at 27
+       and 85 °C (64.39 and 70.33 µV on 1 pF) and 1.77 and 1.87 µV without.
        The ENC formula carries kT/Cs·(1 + Rs/Rc + Rs/Rb), and Cs is sized
        with that term inside the 1000 e- target. The channel's noise bench and
        the ENC formula check carry it.

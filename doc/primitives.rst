@@ -556,6 +556,275 @@ ring cell holds an nfet array with its own tap, and the ring is a port of its
 own, ``W``. The ring's inner box is the array's outline grown by a clearance
 (0.3 µm for p-tap, 0.6 µm for n-well) plus the cell's ``margin``.
 
+Segmented resistor
+------------------
+
+``gazlet.primitives.resistor.Resistor`` describes a res_xhigh_po resistor of
+``segments`` straight bodies of width ``w`` and length ``length``. The bodies
+stand side by side, 0.48 µm apart, and li jumpers join them in series at
+alternate ends, so the chain runs from ``P`` on the bottom head of the first
+body to ``N`` on the free head of the last. One dummy body of the same size
+at each end of the row keeps the outer live bodies' surroundings the same as
+the inner ones'. A p-tap ring around the row is the substrate terminal ``B``,
+and both heads of each dummy are tied to it.
+
+Each head carries licons of 0.19 × 2.0 µm, one across a 0.35 or 0.69 µm body
+and two across a 1.41 µm body, at Magic's own slot spacing of 0.52 µm. The
+resistor body lies under urpm, npc and the poly resistor marker (66/13),
+which ends exactly on the body, and psdm fills the ring. Magic extracts each
+body as a res_xhigh_po of the drawn length between the heads.
+
+.. code-block:: python
+
+   from gazlet.primitives import resistor
+
+   cell = resistor.Resistor("my_feedback_resistor", w=0.35, length=10.0, segments=4)
+   drawing = resistor.draw(cell)
+   text = resistor.schematic(cell)
+   print(cell.squares)
+
+.. list-table:: Parameters
+   :header-rows: 1
+   :widths: 18 25 57
+
+   * - parameter
+     - legal values
+     - meaning
+   * - ``name``
+     - text
+     - cell and subcircuit name
+   * - ``w``
+     - 0.35, 0.69 or 1.41 µm
+     - body width, one of the kit's res_xhigh_po widths
+   * - ``length``
+     - 0.51 to 100 µm
+     - body length of each segment, between the heads
+   * - ``segments``
+     - 1 to 64
+     - live segments in series
+
+A length off the 5 nm grid or a value outside its range raises
+``ParameterError``. A body shorter than 0.51 µm fails in Magic, which counts
+80 nm at each end of the body as head and needs 0.35 µm of body between
+them. ``squares`` gives the drawn squares of all live segments, ``segments``
+times ``length`` over ``w``.
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - port
+     - layer
+     - connection
+   * - ``P``
+     - met1
+     - bottom head of the first live segment
+   * - ``N``
+     - met1
+     - free head of the last live segment
+   * - ``B``
+     - met1
+     - p-tap ring, the substrate terminal of every segment and both heads
+       of each dummy
+
+The schematic lists every segment, the two dummies included, as its own
+res_xhigh_po instance of the drawn W and L. Each dummy has all three
+terminals on ``B``.
+
+LVS merges the live segments in series before it compares sizes, and drops
+the dummies. It therefore compares the chain's total length and its width,
+within 1 %, and the device type. Two segments of 20 µm and four of 10 µm look
+alike to it, and so does a schematic whose segments have their substrate
+terminal on another net. The generator's tests in
+``tests/cases/test_resistor.py`` check the segment count, every body's W and
+L against the drawing, and the substrate terminal of every segment.
+
+What to expect from the resistance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A res_xhigh_po reads well above its sheet resistance times the drawn squares.
+The kit's model takes 59 nm off the length and 56 nm off the width, and
+below 0.69 µm another 0.0672 × (0.69 − w) µm for current crowding, which is
+23 nm at 0.35 µm. Each head adds 188.2 / (W_eff + 1.41) Ω. The table compares
+each grid cell's extracted resistance from the resistor bench at tt, 27 °C,
+with 2000 Ω per square times the drawn squares.
+
+.. list-table:: Extracted resistance against the sheet resistance, tt, 27 °C
+   :header-rows: 1
+   :widths: 34 14 18 18 16
+
+   * - cell
+     - squares
+     - 2000 Ω × squares
+     - extracted
+     - difference
+   * - ``gazlet_xres_w0p35_l10_s4``
+     - 114.3
+     - 228.6 kΩ
+     - 294.5 kΩ
+     - +28.9 %
+   * - ``gazlet_xres_w0p69_l5_s3``
+     - 21.7
+     - 43.48 kΩ
+     - 47.55 kΩ
+     - +9.4 %
+   * - ``gazlet_xres_w1p41_l20_s2``
+     - 28.4
+     - 56.74 kΩ
+     - 59.26 kΩ
+     - +4.5 %
+
+Size a resistor from the model, not from the sheet resistance, and prefer
+the wider bodies where the value must track a drawn ratio.
+
+Resistor noise in ngspice
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's res_xhigh_po model computes its body resistance from an expression
+of the body's own voltage. ngspice turns such a resistor into a behavioural
+source, which has no thermal noise and no temperature
+coefficient either. Only the two heads, about 100 Ω each, keep their noise.
+A ``.noise`` run of a 300 kΩ res_xhigh_po into 1 pF therefore reads 1.77 µV
+rms at 27 °C instead of the 64.4 µV of kT/C.
+
+Add the missing noise with ``gazlet.benches.noise``. ``add_body_noise(text)``
+returns a netlist with a 4kT/R noise current beside every res_xhigh_po
+instance, inside the same subcircuit and across the instance's two ends. The
+first line of the text must be its title, and the model card of the noise
+resistors goes right after it. ``source(name, a, b, w, l)`` returns the same
+lines for one body between two nodes of your choice, such as the end ports of
+a resistor inside a cell that a bench cannot reach.
+
+Each source is a noise resistor of the body's value shorted by a zero-volt
+source, whose current a current-controlled source copies between the two
+nodes. The DC and AC solutions of the bench do not change. The noise resistor
+takes the kit's body formula at the corner's sheet resistance and width
+correction, and no temperature coefficient, because the simulated body has
+none. The resistor's mismatch and voltage coefficient are left out of the
+noise value.
+
+``tests/cases/test_noise.py`` runs the 1 pF case with and without the
+sources. The table gives what it printed.
+
+.. list-table:: 300 kΩ res_xhigh_po (W 0.35 µm, L 40 µm) into 1 pF, tt
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - temperature
+     - without sources
+     - with sources
+     - kT/C
+     - error with sources
+   * - 27 °C
+     - 1.77 µV
+     - 64.39 µV
+     - 64.37 µV
+     - +0.03 %
+   * - 85 °C
+     - 1.87 µV
+     - 70.33 µV
+     - 70.32 µV
+     - +0.01 %
+
+The test also compares the noise density at 1 Hz with 4kTR of the DC
+resistance that the same deck measures, within 2 %, and checks that the
+body's DC resistance at 85 °C is within 0.1 % of its value at 27 °C. The kit's
+model card asks for about −0.25 %/K, which would lower the body by 15 % over
+that range. A block whose time constants hang on res_xhigh_po sees no such
+drift in simulation, so budget it from the model card.
+
+Deep n-well island
+------------------
+
+``gazlet.primitives.island.Island`` describes an nfet finger array in a
+p-well of its own, isolated from the substrate by a deep n-well. The
+preamplifier's input device sits in such an island with its body tied to its
+source. The array is drawn without its own tap. A p-tap ring around it is the
+body contact ``B``, and an n-well ring on the edge of the deep n-well ties the
+deep n-well to ``W``. Both are ``guardring.Ring`` rings, and the p-tap ring
+with the array inside it is the same drawing as a p-tap ring cell.
+
+The deep n-well ends on the outer edge of the n-well ring's tap, so it
+encloses both taps and the array. An extra n-well band reaches 0.4 µm past
+that edge, and the ring's own well reaches 1.03 µm inside it, as nwell.5 and
+nwell.6 of the kit's KLayout deck and Magic's rules ask. The p-tap ring keeps
+0.13 µm from the n-well (difftap.11), so 0.31 µm separates the two taps.
+
+.. code-block:: python
+
+   from gazlet.primitives import island, mos
+
+   device = mos.MosArray("my_input_device", "n", w=2.0, l=0.5, fingers=4, tap=False)
+   cell = island.Island("my_input_island", device, nwell_width=1.2, ptap_width=0.8, pitch=0.5, margin=0.5)
+   drawing = island.draw(cell)
+   text = island.schematic(cell)
+
+.. list-table:: Parameters
+   :header-rows: 1
+   :widths: 18 25 57
+
+   * - parameter
+     - legal values
+     - meaning
+   * - ``name``
+     - text
+     - cell and subcircuit name
+   * - ``device``
+     - nfet ``MosArray`` with ``tap=False``
+     - the finger array inside the island
+   * - ``nwell_width``
+     - 0.85 to 10 µm
+     - tap width of the n-well ring. Below 0.85 µm its well does not reach
+       1.03 µm inside the deep n-well.
+   * - ``ptap_width``
+     - 0.41 to 10 µm
+     - tap width of the p-tap ring
+   * - ``pitch``
+     - 0.36 to 5 µm
+     - contact pitch along both rings
+   * - ``margin``
+     - 0 to 20 µm
+     - clearance inside the p-tap ring beyond its 0.3 µm
+
+Lengths lie on the 5 nm grid, and a value outside its range raises
+``ParameterError``. The deep n-well always comes out wider than the 3 µm of
+dnwell.2, because it encloses the n-well hole by 1.03 µm on each side.
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - port
+     - layer
+     - connection
+   * - ``D``
+     - met2
+     - drain bus
+   * - ``G``
+     - met1
+     - gate bus over the poly strap
+   * - ``S``
+     - met1
+     - source bus
+   * - ``B``
+     - met1
+     - p-tap ring, the isolated p-well and so the body of every finger
+   * - ``W``
+     - met1
+     - n-well ring and the deep n-well
+
+Keep ``W`` at or above both ``B`` and the substrate, so that the two well
+junctions stay reverse biased. Keep other n-wells 4.5 µm from the deep n-well
+(nwell.7) and another deep n-well 6.3 µm away (dnwell.3).
+
+The schematic lists the nfet devices only, with body ``B``. Like a ring, the
+wells have no device of their own. Magic extracts each finger with its body
+on ``B``, and the substrate comes out as a node of its own that ``B`` does not
+reach. LVS does not see the deep n-well itself: an island drawn without it
+would tie ``B`` to the substrate through the p-tap ring and still match. The
+guard check (``gazlet:check:guard``, not written yet) is the check meant to
+catch that.
+
 Signed-off grid
 ---------------
 
@@ -591,6 +860,12 @@ Magic's full rules, LVS and extraction.
    * - ``gazlet_nwell_ring_w1``
      - n-well ring, width 1 µm, pitch 0.6 µm, around an nfet of 2 fingers
        of 2/0.5 µm, 0.5 µm margin
+   * - ``gazlet_dnw_island_w1_l0p15_f1``
+     - deep n-well island, n-well ring 0.85 µm, p-tap ring 0.41 µm, pitch
+       0.36 µm, around an nfet 1/0.15 µm
+   * - ``gazlet_dnw_island_w2_l0p5_f4``
+     - deep n-well island, n-well ring 1.2 µm, p-tap ring 0.8 µm, pitch
+       0.5 µm, around an nfet of 4 fingers of 2/0.5 µm, 0.5 µm margin
    * - ``gazlet_nmirror_w2_l1_1to1``
      - nfet mirror 1:1, fingers 2/1 µm, 2 reference units, units BAAB
    * - ``gazlet_nmirror_w2_l1_1to2``
@@ -611,15 +886,21 @@ Magic's full rules, LVS and extraction.
      - switch, main devices 0.84/0.15 µm, dummies 0.42/0.15 µm
    * - ``gazlet_switch_w2_l0p15``
      - switch, main devices 2/0.15 µm, dummies 1/0.15 µm
+   * - ``gazlet_xres_w0p35_l10_s4``
+     - resistor, W 0.35 µm, 4 segments of 10 µm, 114.3 squares
+   * - ``gazlet_xres_w0p69_l5_s3``
+     - resistor, W 0.69 µm, 3 segments of 5 µm, 21.7 squares
+   * - ``gazlet_xres_w1p41_l20_s2``
+     - resistor, W 1.41 µm, 2 segments of 20 µm, 28.4 squares
 
 The mos bench
 ~~~~~~~~~~~~~
 
 ``gazlet.benches.mos`` writes ``build/bench/mos.sp`` for the grid. For each
-MOS array and ring cell it biases the extracted cell, which ``signoff``
+MOS array, ring and island cell it biases the extracted cell, which ``signoff``
 supplies, and a copy of the cell's own schematic at \|VGS\| = \|VDS\| =
 0.9 V. Sources and bodies go to ground (nfet) or to ``vdd`` (pfet), and an
-n-well ring goes to ``vdd``. It prints ``id_error_pct``, the difference of the
+n-well ring or the ``W`` of an island goes to ``vdd``. It prints ``id_error_pct``, the difference of the
 two drain currents in percent of the schematic's, once for each cell.
 ``signoff`` runs the deck at the three corners of the locked limits and judges
 every printed value against the ``mos`` row, ±5 %.
@@ -635,7 +916,8 @@ signoff/primitives.toml`` on this version, read from each corner's
 ``build/signoff/primitives/spec/mos/CORNER/run.log``. The rings of width
 0.41 and 0.48 µm hold the device of ``gazlet_nfet_w1_l0p15_f1``, and the
 rings of width 0.8 and 1 µm hold the same two-finger device, so each of
-these reads as its twin does.
+these reads as its twin does. The one-finger island reads as its twin too, so
+the wells cost nothing in this bench.
 
 .. list-table:: Extracted drain current against the schematic devices, in %
    :header-rows: 1
@@ -685,6 +967,14 @@ these reads as its twin does.
      - −1.46
      - −1.22
      - −1.76
+   * - ``gazlet_dnw_island_w1_l0p15_f1``
+     - −2.80
+     - −2.11
+     - −3.77
+   * - ``gazlet_dnw_island_w2_l0p5_f4``
+     - −2.03
+     - −1.70
+     - −2.44
 
 
 The mirror bench
@@ -813,6 +1103,49 @@ judges ``hold_error_mv`` against the ``switch`` row, ±2 mV.
      - −0.0425
      - −0.0523
      - −0.0371
+
+The resistor bench
+~~~~~~~~~~~~~~~~~~
+
+``gazlet.benches.resistor`` writes ``build/bench/resistor.sp``. Each resistor
+holds 0.1 V from ``P`` to ``N``, with ``N`` and ``B`` on ground, and the deck
+prints ``r_error_pct``, the extracted resistance against that of the cell's
+own schematic devices in percent, and both resistances in Ω as
+``r_cell_ohm`` and ``r_reference_ohm``. ``signoff`` judges ``r_error_pct``
+against the ``resistor`` row, ±5 %.
+
+The resistors are extracted with wire resistance, like the MOS cells. The
+figure is therefore the resistance of the heads' licons, the li jumpers and
+the pins that Magic adds to the model's own head resistance, so it counts
+part of the heads twice and errs high. A run of ``signoff run
+signoff/primitives.toml`` with ``parasitics = "c"`` on these cells read
+between −0.0013 % and −0.0007 % at all three corners, because the extraction
+then holds the devices alone.
+
+The table gives each cell's figure from ``signoff run
+signoff/primitives.toml`` on this version, read from each corner's
+``build/signoff/primitives/spec/resistor/CORNER/run.log``.
+
+.. list-table:: Extracted resistance against the schematic devices, in %
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - cell
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``gazlet_xres_w0p35_l10_s4``
+     - +0.12
+     - +0.10
+     - +0.14
+   * - ``gazlet_xres_w0p69_l5_s3``
+     - +0.50
+     - +0.44
+     - +0.59
+   * - ``gazlet_xres_w1p41_l20_s2``
+     - +0.14
+     - +0.12
+     - +0.16
 
 Planted fault
 ~~~~~~~~~~~~~
