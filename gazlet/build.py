@@ -5,11 +5,13 @@ import sys
 from pathlib import Path
 
 from gazlet import grid
+from gazlet.benches import mimcap as mimcap_bench
 from gazlet.benches import mirror as mirror_bench
 from gazlet.benches import mos as mos_bench
 from gazlet.benches import pair as pair_bench
 from gazlet.benches import resistor as resistor_bench
 from gazlet.benches import switch as switch_bench
+from gazlet.primitives.mimcap import MimArray
 from gazlet.primitives.mirror import Mirror
 
 # Bench decks by bench name, as signoff/primitives.toml names them
@@ -19,6 +21,7 @@ BENCHES = {
     "pair": pair_bench.deck,
     "switch": switch_bench.deck,
     "resistor": resistor_bench.deck,
+    "mimcap": mimcap_bench.deck,
 }
 
 
@@ -36,6 +39,11 @@ def build(root):
         if isinstance(cell, Mirror):
             print(f"    units {cell.pattern} (A reference, B output), "
                   f"centroid error {cell.centroid_error:.3f} um", flush=True)
+
+        # Unit pattern of a MiM array
+        if isinstance(cell, MimArray):
+            print(f"    units {' '.join(cell.grid)} (rows from the bottom), "
+                  f"worst centroid error {cell.centroid_error:.3f} um", flush=True)
 
     # Bench decks
     for name, deck in BENCHES.items():

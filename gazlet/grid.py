@@ -1,8 +1,9 @@
 """Signed-off parameter grid"""
 
-from gazlet.primitives import guardring, island, mirror, mos, pair, resistor, switch
+from gazlet.primitives import guardring, island, mimcap, mirror, mos, pair, resistor, switch
 from gazlet.primitives.guardring import RingCell
 from gazlet.primitives.island import Island
+from gazlet.primitives.mimcap import MimArray
 from gazlet.primitives.mirror import Mirror
 from gazlet.primitives.mos import MosArray
 from gazlet.primitives.pair import Pair
@@ -69,6 +70,14 @@ RESISTORS = [
     Resistor("gazlet_xres_w1p41_l20_s2", 1.41, 20.0, 2),
 ]
 
+# Unit MiM arrays of 4.85 um units, 50 fF each at the nominal corner: a 2x2 of two diagonals, a
+# 3x3 of two groups, and a 3x3 of the centre, the corners and the edges
+MIMCAPS = [
+    MimArray("gazlet_mimcap_u4p85_2x2_g2", 4.85, 4.85, 2, 2, (("A", 2), ("B", 2))),
+    MimArray("gazlet_mimcap_u4p85_3x3_g2", 4.85, 4.85, 3, 3, (("A", 5), ("B", 4))),
+    MimArray("gazlet_mimcap_u4p85_3x3_g3", 4.85, 4.85, 3, 3, (("A", 1), ("B", 4), ("C", 4)), pattern="BCBCACBCB"),
+]
+
 # Drawing and schematic functions of each cell kind
 WRITERS = {
     MosArray: (mos.draw, mos.schematic),
@@ -78,12 +87,13 @@ WRITERS = {
     Pair: (pair.draw, pair.schematic),
     Switch: (switch.draw, switch.schematic),
     Resistor: (resistor.draw, resistor.schematic),
+    MimArray: (mimcap.draw, mimcap.schematic),
 }
 
 
 def cells():
     """Return every signed-off grid cell in the order of signoff/primitives.toml."""
-    return [*MOS, *RINGS, *ISLANDS, *MIRRORS, *PAIRS, *SWITCHES, *RESISTORS]
+    return [*MOS, *RINGS, *ISLANDS, *MIRRORS, *PAIRS, *SWITCHES, *RESISTORS, *MIMCAPS]
 
 
 def draw(cell):

@@ -11,8 +11,8 @@ from gazlet import grid
 CELLS = grid.cells()
 
 # Cells of passive devices, which hold no MOS device, and those of them extracted without resistance
-PASSIVE = (grid.Resistor,)
-CAPACITANCE_ONLY = ()
+PASSIVE = (grid.Resistor, grid.MimArray)
+CAPACITANCE_ONLY = (grid.MimArray,)
 MOS_CELLS = [cell for cell in CELLS if not isinstance(cell, PASSIVE)]
 
 
@@ -51,6 +51,8 @@ def test_grid_meets_the_issue_points():
     for kind in ("ptap", "nwell"):
         assert len([ring for ring in grid.RINGS if ring.ring_kind == kind]) >= 2
     assert len(grid.ISLANDS) >= 2
+    assert {(cell.rows, cell.columns) for cell in grid.MIMCAPS} >= {(2, 2), (3, 3)}
+    assert any(len(cell.names) >= 3 for cell in grid.MIMCAPS)
 
 
 def test_names_are_unique():
