@@ -7,9 +7,11 @@ second function writes the cell's SPICE subcircuit from the same parameters,
 without reading the layout back, so that LVS compares two independent views.
 All shapes lie on a 5 nm grid, and all lengths you pass are in µm.
 
-This page covers the primitives drawn so far: the MOS finger array, the
-interdigitated current mirror, the common-centroid differential pair, the
-charge-injection-cancelled switch, and the p-tap and n-well guard rings.
+This page covers every primitive of the first release: the MOS finger
+array, the interdigitated current mirror, the common-centroid differential
+pair, the charge-injection-cancelled switch, the p-tap and n-well guard
+rings, the unit MiM capacitor array, the segmented resistor and the deep
+n-well island.
 
 MOS finger array
 ----------------
@@ -556,6 +558,103 @@ ring cell holds an nfet array with its own tap, and the ring is a port of its
 own, ``W``. The ring's inner box is the array's outline grown by a clearance
 (0.3 µm for p-tap, 0.6 µm for n-well) plus the cell's ``margin``.
 
+Unit MiM capacitor array
+------------------------
+
+``gazlet.primitives.mimcap.MimArray`` describes ``rows`` × ``columns`` live
+unit capacitors of cap_mim_m3_1, each ``unit_w`` × ``unit_l``, inside a ring
+of dummy units one unit wide. Each live unit belongs to a group, and each
+group is a capacitor of its own with its own top and bottom net, so that one
+array can hold, for example, Cf and the shaper's capacitor between different
+nodes. The top plate of a unit is its capm, tied up through via3 to met4, and
+the bottom plate is met3.
+
+By default the units stand in a common-centroid order. The generator takes
+the live units in pairs that a half turn about the array's centre swaps to
+each other, from the centre outward, and gives each pair to the group with
+the largest share of its units still to place. A group with an odd count
+takes the centre unit of an odd array, or shares one of the innermost pairs
+with another odd group. You may also give the pattern yourself, one group
+letter for each live unit, row by row from the bottom row and each row from
+left to right. ``make layouts`` prints each array's pattern and the largest
+distance of a group's centroid from the array centre.
+
+.. code-block:: python
+
+   from gazlet.primitives import mimcap
+
+   cell = mimcap.MimArray("my_feedback_capacitors", unit_w=4.85, unit_l=4.85, rows=3, columns=3,
+                          groups=(("A", 1), ("B", 4), ("C", 4)), pattern="BCBCACBCB")
+   drawing = mimcap.draw(cell)
+   text = mimcap.schematic(cell)
+   print(cell.grid, cell.centroid_errors)
+
+.. list-table:: Parameters
+   :header-rows: 1
+   :widths: 18 25 57
+
+   * - parameter
+     - legal values
+     - meaning
+   * - ``name``
+     - text
+     - cell and subcircuit name
+   * - ``unit_w``, ``unit_l``
+     - 2.5 to 20 µm
+     - capm width and length of one unit
+   * - ``rows``, ``columns``
+     - 1 to 16
+     - live units in each direction
+   * - ``groups``
+     - (name, units) pairs or a mapping, one capital letter a name
+     - the groups and their unit counts, which add up to the live units
+   * - ``pattern``
+     - empty, or one group letter a live unit
+     - the group of each live unit; empty for the common-centroid order
+
+A length off the 5 nm grid or a value outside its range raises
+``ParameterError``. So do an empty array, an unknown group in the pattern, a
+pattern of the wrong length, a group that the pattern gives no unit and unit
+counts that do not add up. The shortest side, 2.5 µm, lies above the kit's
+1 µm so that two via3 clusters on one capm side keep a met3 jumper apart.
+
+.. list-table:: Ports, for each group in the order of ``groups`` and then the dummies
+   :header-rows: 1
+   :widths: 18 15 67
+
+   * - port
+     - layer
+     - connection
+   * - ``TOP_A``
+     - met3
+     - top plates of group A, through their met4 bus
+   * - ``BOTTOM_A``
+     - met3
+     - bottom plates of group A, through their met2 tracks
+   * - ``DUMMY``
+     - met3
+     - both plates of every dummy unit
+
+Each live top plate has a two-cut via3 cluster in one capm corner and a met4
+tab into the channel between two columns, where its group's met4 bus runs to
+a met3 collector above or below the array. Units left of the middle use the
+channel on their right and units right of it the one on their left, so the
+buses run in the inner channels. Where another bus is in the way, the tab
+passes under it on a met3 jumper that keeps Magic's 1.34 µm from every capm.
+Each bottom plate reaches below its capm over one met2 track for each group
+of its row and drops via2 onto its own group's track. The tracks run to met3
+collectors left of the array. Each dummy's top plate is shorted through met4
+to its own plate, and all dummy plates meet on ``DUMMY``, so no dummy floats.
+
+The schematic lists every unit, the dummies included, as its own
+cap_mim_m3_1 instance with the top plate first. LVS drops the dummies, whose
+two plates share a net, on both sides.
+
+Leave ``DUMMY`` on a quiet fixed net, such as the analogue ground. The
+channels that carry the buses make the array about twice as wide as its
+capms, and the dummy ring adds a unit on every side, so a 3 × 3 array of
+4.85 µm units takes 1963 to 2365 µm² for 212 µm² of live capm.
+
 Segmented resistor
 ------------------
 
@@ -683,7 +782,7 @@ Resistor noise in ngspice
 The kit's res_xhigh_po model computes its body resistance from an expression
 of the body's own voltage. ngspice turns such a resistor into a behavioural
 source, which has no thermal noise and no temperature
-coefficient either. Only the two heads, about 100 Ω each, keep their noise.
+coefficient either. Only the two heads, 70 to 110 Ω each, keep their noise.
 A ``.noise`` run of a 300 kΩ res_xhigh_po into 1 pF therefore reads 1.77 µV
 rms at 27 °C instead of the 64.4 µV of kT/C.
 
@@ -892,6 +991,13 @@ Magic's full rules, LVS and extraction.
      - resistor, W 0.69 µm, 3 segments of 5 µm, 21.7 squares
    * - ``gazlet_xres_w1p41_l20_s2``
      - resistor, W 1.41 µm, 2 segments of 20 µm, 28.4 squares
+   * - ``gazlet_mimcap_u4p85_2x2_g2``
+     - MiM array, units 4.85 µm, 2 × 2, groups A 2 and B 2, units AB BA
+   * - ``gazlet_mimcap_u4p85_3x3_g2``
+     - MiM array, units 4.85 µm, 3 × 3, groups A 5 and B 4, units BBA AAA ABB
+   * - ``gazlet_mimcap_u4p85_3x3_g3``
+     - MiM array, units 4.85 µm, 3 × 3, groups A 1, B 4 and C 4, units BCB
+       CAC BCB
 
 The mos bench
 ~~~~~~~~~~~~~
@@ -907,9 +1013,10 @@ every printed value against the ``mos`` row, ±5 %.
 
 Every cell that holds a MOS device is extracted with wire resistance
 (``parasitics = "rc"`` in ``signoff/primitives.toml``), so the figure
-includes the contacts, straps and buses of the drawing. A cell with no MOS
-device, such as a MiM array or a resistor, is extracted with capacitance
-only, because Magic's resistance extraction can fail on it.
+includes the contacts, straps and buses of the drawing. The resistors are
+extracted with wire resistance too. The MiM arrays are extracted with
+capacitance only, because Magic's resistance extraction can fail on a cell
+with no MOS device.
 
 The table gives every cell's figure from ``signoff run
 signoff/primitives.toml`` on this version, read from each corner's
@@ -1103,6 +1210,132 @@ judges ``hold_error_mv`` against the ``switch`` row, ±2 mV.
      - −0.0425
      - −0.0523
      - −0.0371
+
+The mimcap bench
+~~~~~~~~~~~~~~~~
+
+``gazlet.benches.mimcap`` writes ``build/bench/mimcap.sp``. For each live
+group of each array, the deck holds a copy of the extracted cell and one of
+its schematic, drives the group's top port with 1 V of AC at 1 MHz and keeps
+every other port at 0 V. A separate copy for each group keeps the groups from
+loading each other's sources. The capacitance is the imaginary part of the
+source current over 2πf. The deck prints ``cap_error_pct``, the extracted
+capacitance against the schematic's in percent, once for each live group,
+and both capacitances in fF as ``cap_extracted_ff`` and ``cap_schematic_ff``.
+``signoff`` judges ``cap_error_pct`` against the ``mimcap`` row, ±5 %.
+
+A 4.85 µm unit has 23.52 µm² of capm. The model widens each side by 0.15 µm
+and gives 2 fF/µm² at the nominal corner, so one unit is 50.0 fF, and the
+schematic reads 100.0 fF for two units at tt. The extraction adds the
+wiring of each top plate, most of it from the met4 buses and tabs to the
+substrate and some between the buses of two groups. It adds 1.2 to 2.0 fF a
+unit, and the same at every corner, while the MiM capacitance moves with the
+corner, so the error is largest at ff_cold. The three-group array, whose
+buses are longest, keeps the least margin, 0.34 % at ff_cold.
+
+.. list-table:: Extracted capacitance of each group at tt
+   :header-rows: 1
+   :widths: 34 10 10 16 16 14
+
+   * - cell
+     - group
+     - units
+     - extracted
+     - per unit
+     - per µm² of capm
+   * - ``gazlet_mimcap_u4p85_2x2_g2``
+     - A
+     - 2
+     - 102.47 fF
+     - 51.24 fF
+     - 2.178 fF
+   * - ``gazlet_mimcap_u4p85_2x2_g2``
+     - B
+     - 2
+     - 102.60 fF
+     - 51.30 fF
+     - 2.181 fF
+   * - ``gazlet_mimcap_u4p85_3x3_g2``
+     - A
+     - 5
+     - 256.68 fF
+     - 51.34 fF
+     - 2.183 fF
+   * - ``gazlet_mimcap_u4p85_3x3_g2``
+     - B
+     - 4
+     - 206.30 fF
+     - 51.58 fF
+     - 2.193 fF
+   * - ``gazlet_mimcap_u4p85_3x3_g3``
+     - A
+     - 1
+     - 51.93 fF
+     - 51.93 fF
+     - 2.208 fF
+   * - ``gazlet_mimcap_u4p85_3x3_g3``
+     - B
+     - 4
+     - 207.34 fF
+     - 51.83 fF
+     - 2.204 fF
+   * - ``gazlet_mimcap_u4p85_3x3_g3``
+     - C
+     - 4
+     - 207.98 fF
+     - 51.99 fF
+     - 2.210 fF
+
+.. list-table:: Extracted capacitance against the schematic devices, in %
+   :header-rows: 1
+   :widths: 40 12 16 16 16
+
+   * - cell
+     - group
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``gazlet_mimcap_u4p85_2x2_g2``
+     - A
+     - +2.47
+     - +2.13
+     - +2.88
+   * - ``gazlet_mimcap_u4p85_2x2_g2``
+     - B
+     - +2.60
+     - +2.24
+     - +3.03
+   * - ``gazlet_mimcap_u4p85_3x3_g2``
+     - A
+     - +2.67
+     - +2.31
+     - +3.12
+   * - ``gazlet_mimcap_u4p85_3x3_g2``
+     - B
+     - +3.15
+     - +2.72
+     - +3.68
+   * - ``gazlet_mimcap_u4p85_3x3_g3``
+     - A
+     - +3.87
+     - +3.34
+     - +4.51
+   * - ``gazlet_mimcap_u4p85_3x3_g3``
+     - B
+     - +3.67
+     - +3.17
+     - +4.28
+   * - ``gazlet_mimcap_u4p85_3x3_g3``
+     - C
+     - +3.99
+     - +3.44
+     - +4.66
+
+Both tables come from ``signoff run signoff/primitives.toml`` on this
+version, read from each corner's
+``build/signoff/primitives/spec/mimcap/CORNER/run.log``. When you size a
+capacitor from units, count about 2 fF a unit of top-plate wiring on top of
+the model, or 4 % of a 50 fF unit.
 
 The resistor bench
 ~~~~~~~~~~~~~~~~~~

@@ -2,7 +2,7 @@
 
 gazlet is a Python package that draws SKY130 analog blocks from its own parameterised layout primitives. Each primitive is a Python function that draws a klayout.db cell and, from the same parameters but separate code, writes the matching SPICE subcircuit. Product chips take the signed-off cells from this library instead of redrawing them for every tapeout.
 
-The first release holds the primitives, a charge readout channel for capacitive sensors and the ping-pong auto-zeroed OTA of its baseline restorer. This version draws the first primitives: the MOS finger array for nfet_01v8 and pfet_01v8, the interdigitated current mirror, the common-centroid ABBA differential pair, the charge-injection-cancelled switch, and the p-tap and n-well guard rings. `doc/primitives.rst` describes them.
+The first release holds the primitives, a charge readout channel for capacitive sensors and the ping-pong auto-zeroed OTA of its baseline restorer. This version draws every primitive of the first release: the MOS finger array for nfet_01v8 and pfet_01v8, the interdigitated current mirror, the common-centroid ABBA differential pair, the charge-injection-cancelled switch, the p-tap and n-well guard rings, the unit MiM capacitor array with its dummy ring, the segmented res_xhigh_po resistor and the deep n-well island. `doc/primitives.rst` describes them.
 
 ## What you need
 
@@ -45,7 +45,7 @@ Each configuration includes its locked limits file, `signoff/NAME.limits.toml`, 
 | `gazlet/layout/` | rectangles on the 5 nm grid, contact and via stacks, pins |
 | `gazlet/primitives/` | one module per primitive and the parameter checks |
 | `gazlet/grid.py` | the signed-off grid of primitive cells |
-| `gazlet/benches/` | bench decks written for the grid |
+| `gazlet/benches/` | bench decks written for the grid, the kit's model lines for the project's own ngspice runs, and the 4kT/R noise sources of res_xhigh_po bodies |
 | `gazlet/build.py` | writes every layout, schematic and bench deck |
 | `signoff/` | configurations, locked limits and the pending list |
 | `tests/cases/` | pytest modules and the inputs that the project writes for them |
