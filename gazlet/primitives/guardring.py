@@ -182,11 +182,19 @@ def draw(cell):
 
 def schematic(cell):
     """Write the ring cell's subcircuit: the inner array's devices, and no device for the ring."""
-    inner = mos.schematic(cell.device).replace(cell.device.name, f"{cell.name}_device")
-    ports = " ".join(cell.ports)
-    lines = [f"* {cell.name}: {cell.ring_kind} ring around {cell.device.name}, written by gazlet.primitives.guardring",
+    return enclosing_schematic(cell.name, cell.device, cell.ports,
+                               f"{cell.ring_kind} ring around {cell.device.name}, written by gazlet.primitives.guardring")
+
+
+def enclosing_schematic(name, device, ports, description):
+    """Write the subcircuit of a cell that encloses one finger array: the array's devices on D G S B.
+
+    The array's own subcircuit is renamed NAME_device, and the cell's other ports carry no device.
+    """
+    inner = mos.schematic(device).replace(device.name, f"{name}_device")
+    lines = [f"* {name}: {description}",
              inner.rstrip("\n"),
-             f".subckt {cell.name} {ports}",
-             f"X1 D G S B {cell.name}_device",
+             f".subckt {name} {' '.join(ports)}",
+             f"X1 D G S B {name}_device",
              ".ends"]
     return "\n".join(lines) + "\n"

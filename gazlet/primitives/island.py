@@ -107,11 +107,6 @@ def draw(island):
 
 def schematic(island):
     """Write the island's subcircuit: the inner array's devices on body B, and no device for the wells."""
-    inner = mos.schematic(island.device).replace(island.device.name, f"{island.name}_device")
-    ports = " ".join(island.ports)
-    lines = [f"* {island.name}: deep n-well island around {island.device.name}, written by gazlet.primitives.island",
-             inner.rstrip("\n"),
-             f".subckt {island.name} {ports}",
-             f"X1 D G S B {island.name}_device",
-             ".ends"]
-    return "\n".join(lines) + "\n"
+    return guardring.enclosing_schematic(island.name, island.device, island.ports,
+                                         f"deep n-well island around {island.device.name}, "
+                                         "written by gazlet.primitives.island")
