@@ -34,7 +34,7 @@ def parameters(**changes):
     return chosen
 
 
-# Patterns worked out on paper: half-turn pairs from the centre out, each to the group with the
+# Expected patterns from the rule: half-turn pairs from the centre out, each to the group with the
 # largest share still to place, and the centre unit to the odd group
 @pytest.mark.parametrize("rows, columns, groups, expected", [
     (2, 2, (("A", 2), ("B", 2)), "ABBA"),
@@ -44,20 +44,20 @@ def parameters(**changes):
     (1, 2, (("A", 1), ("B", 1)), "AB"),
     (1, 1, (("A", 1),), "A"),
 ])
-def test_patterns_match_the_paper_ones(rows, columns, groups, expected):
+def test_patterns_follow_the_pairing_rule(rows, columns, groups, expected):
     pattern = mimcap.common_centroid(rows, columns, groups)
     print(f"{rows}x{columns} {dict(groups)} -> {pattern}")
     assert pattern == expected
 
 
-# Centroid offsets worked out on paper, in (row, column) unit pitches from the array centre
+# Expected centroid offsets, worked from the unit places, in (row, column) unit pitches from the array centre
 @pytest.mark.parametrize("grid, expected", [
     (["AB", "BA"], {"A": (0, 0), "B": (0, 0)}),
     (["AA", "BB"], {"A": (Fraction(-1, 2), 0), "B": (Fraction(1, 2), 0)}),
     (["AAB", "BBA"], {"A": (Fraction(-1, 6), 0), "B": (Fraction(1, 6), 0)}),
     (["AB"], {"A": (0, Fraction(-1, 2)), "B": (0, Fraction(1, 2))}),
 ])
-def test_centroid_offsets_match_the_paper_values(grid, expected):
+def test_centroid_offsets_match_worked_values(grid, expected):
     assert mimcap.centroid_offsets(grid, sorted(expected)) == expected
 
 
