@@ -18,16 +18,19 @@ def reference(cell, schematic):
     return schematic.replace(header, f".subckt {reference_name(cell)} ")
 
 
-def deck(title, writer, cells, schematic, instance, measure, analysis="op", sources=("Vdd vdd 0 {vdd}",)):
+def deck(title, writer, cells, schematic, instance, measure, analysis="op", sources=("Vdd vdd 0 {vdd}",), kind=None):
     """Return a bench deck that runs each cell, extracted, beside its own schematic devices.
 
     instance(prefix, index, cell, subcircuit) returns the lines that bias one copy, where prefix is
     "cell" for the extracted cell and "reference" for the schematic. measure(index, cell) returns the
     control lines that print the cell's figures after the analysis. sources are the bench's shared
-    sources, the supply first.
+    sources, the supply first. With kind, every cell must be of that class.
     """
     if not cells:
         raise ValueError(f"{writer}: no cells to measure")
+    for cell in cells:
+        if kind is not None and not isinstance(cell, kind):
+            raise TypeError(f"{writer}: {getattr(cell, 'name', cell)!r} is not a {kind.__name__}, so the bench cannot bias it")
     lines = [f"* {title}",
              f"* Written by {writer}; do not edit.",
              *sources]

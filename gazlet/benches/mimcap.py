@@ -58,9 +58,6 @@ def measure(index, cell):
 def deck(cells=None):
     """Write the bench deck for every MiM array of the grid, or for a list of them."""
     cells = grid.MIMCAPS if cells is None else cells
-    for cell in cells:
-        if not isinstance(cell, mimcap.MimArray):
-            raise ValueError(f"gazlet.benches.mimcap measures MiM arrays, not {cell!r}")
     return benches.deck(f"mimcap bench: capacitance of each live group of each extracted MiM array at {FREQUENCY:g} Hz",
                         "gazlet.benches.mimcap", cells, mimcap.schematic, instance, measure,
-                        analysis=f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", sources=())
+                        analysis=f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", sources=(), kind=mimcap.MimArray)

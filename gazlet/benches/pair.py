@@ -60,8 +60,6 @@ def measure(index, cell):
 def deck(cells=None):
     """Write the bench deck for every pair of the grid, or for the pairs given."""
     cells = grid.PAIRS if cells is None else cells
-    for cell in cells:
-        if not isinstance(cell, pair_primitive.Pair):
-            raise TypeError(f"{getattr(cell, 'name', cell)!r} is not a Pair, so the pair bench cannot bias it")
     return benches.deck("pair bench: input offset of each extracted common-centroid pair with equal bench loads",
-                        "gazlet.benches.pair", cells, pair_primitive.schematic, instance, measure)
+                        "gazlet.benches.pair", cells, pair_primitive.schematic, instance, measure,
+                        kind=pair_primitive.Pair)

@@ -28,8 +28,5 @@ def measure(index, cell):
 def deck(cells=None):
     """Write the bench deck for every segmented resistor of the grid, or for a list of them."""
     cells = grid.RESISTORS if cells is None else cells
-    for cell in cells:
-        if not isinstance(cell, resistor.Resistor):
-            raise ValueError(f"gazlet.benches.resistor: {cell!r} is not a Resistor")
     return benches.deck("resistor bench: resistance of each extracted segmented resistor against its own schematic devices",
-                        "gazlet.benches.resistor", cells, resistor.schematic, instance, measure)
+                        "gazlet.benches.resistor", cells, resistor.schematic, instance, measure, kind=resistor.Resistor)

@@ -278,7 +278,7 @@ def test_deck_needs_cells():
 
 
 def test_deck_refuses_other_cells():
-    with pytest.raises(ValueError, match="MiM arrays"):
+    with pytest.raises(TypeError, match="is not a MimArray"):
         bench.deck([TWO_BY_TWO, Mirror("test_mirror", "n", 2.0, 1.0, 2)])
 
 

@@ -205,5 +205,5 @@ def test_deck_refuses_an_empty_list():
 
 
 def test_deck_refuses_a_cell_that_is_not_a_resistor():
-    with pytest.raises(ValueError, match="is not a Resistor"):
+    with pytest.raises(TypeError, match="is not a Resistor"):
         bench.deck([POINTS[0], MosArray("test_array", "n", 1.0, 0.15, 1)])
