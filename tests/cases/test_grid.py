@@ -36,6 +36,34 @@ def test_schematic_and_layout_agree_on_device_count(cell):
     assert drawn == written == cell.devices
 
 
+# Closed rings on each layer of every cell that draws rings: one for a ring cell or a resistor,
+# two for an island, and the well band of every n-well ring
+RINGED = [*grid.RINGS, *grid.ISLANDS, *grid.RESISTORS]
+
+
+def expected_rings(cell):
+    taps = 2 if isinstance(cell, grid.Island) else 1
+    wells = 1 if isinstance(cell, grid.Island) or getattr(cell, "ring_kind", "") == "nwell" else 0
+    return {"tap": taps, "li": taps, "met1": taps, "nwell": wells}
+
+
+def closed_rings(drawing, layer):
+    """Count the merged shapes of a layer that close around exactly one hole."""
+    drawing.merge()
+    if layer not in drawing.boxes:
+        return 0
+    region = db.Region(drawing.cell.shapes(drawing.layer(layer)))
+    return sum(1 for polygon in region.each() if polygon.holes() == 1)
+
+
+@pytest.mark.parametrize("cell", RINGED, ids=[cell.name for cell in RINGED])
+def test_every_ring_is_closed_on_each_layer(cell):
+    drawing = grid.draw(cell)
+    found = {layer: closed_rings(drawing, layer) for layer in expected_rings(cell)}
+    print(f"{cell.name}: closed rings {found}", flush=True)
+    assert found == expected_rings(cell)
+
+
 def test_configuration_lists_the_grid(root):
     configuration = tomllib.loads((root / "signoff/primitives.toml").read_text())
     assert configuration["library"]["cells"] == [cell.name for cell in CELLS]

@@ -3,6 +3,7 @@
 import klayout.db as db
 import pytest
 
+from gazlet import grid
 from gazlet.benches import mos as mos_bench
 from gazlet.primitives import island
 from gazlet.primitives.checks import ParameterError
@@ -112,9 +113,8 @@ def test_drawing_labels_every_port_on_metal(changes):
         assert labels[port] == [(68, 5)]
 
 
-@pytest.mark.parametrize("changes", [SMALL, WIDE], ids=["small", "wide"])
-def test_dnwell_encloses_both_rings_and_the_device(changes):
-    island_cell = cell(**changes)
+@pytest.mark.parametrize("island_cell", grid.ISLANDS, ids=[cell.name for cell in grid.ISLANDS])
+def test_dnwell_encloses_both_rings_and_the_device(island_cell):
     drawing = island.draw(island_cell)
     dnwell = region(drawing, "dnwell")
     assert dnwell.count() == 1
@@ -127,16 +127,8 @@ def test_dnwell_encloses_both_rings_and_the_device(changes):
     assert min(box.width(), box.height()) >= 3000
 
 
-@pytest.mark.parametrize("changes", [SMALL, WIDE], ids=["small", "wide"])
-def test_both_taps_are_closed_rings(changes):
-    taps = region(island.draw(cell(**changes)), "tap")
-    rings = [polygon for polygon in taps.each() if polygon.holes() == 1]
-    assert len(rings) == 2
-
-
-@pytest.mark.parametrize("changes", [SMALL, WIDE], ids=["small", "wide"])
-def test_nwell_ring_sits_on_the_dnwell_edge(changes):
-    island_cell = cell(**changes)
+@pytest.mark.parametrize("island_cell", grid.ISLANDS, ids=[cell.name for cell in grid.ISLANDS])
+def test_nwell_ring_sits_on_the_dnwell_edge(island_cell):
     drawing = island.draw(island_cell)
     dnwell, nwell = region(drawing, "dnwell"), region(drawing, "nwell")
     assert nwell.count() == 1

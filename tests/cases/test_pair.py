@@ -8,7 +8,9 @@ from fractions import Fraction
 
 import pytest
 
+from gazlet import grid
 from gazlet.benches import pair as bench
+from gazlet.checks import cuts
 from gazlet.primitives import pair
 from gazlet.primitives.checks import ParameterError
 from gazlet.primitives.mos import MosArray
@@ -173,6 +175,17 @@ def test_drain_straps_have_equal_length():
     drain_b = straps[centre + pair.STRAP_PITCH - pair.STRAP // 2]
     assert drain_a.height == drain_b.height
     assert drain_a.bottom == -drain_b.top
+
+
+@pytest.mark.parametrize("cell", grid.PAIRS, ids=[cell.name for cell in grid.PAIRS])
+def test_both_devices_have_alike_wiring(cell):
+    census = cuts.drawn(pair.draw(cell))
+    counts = census.counts()
+    for first, second in (("DA", "DB"), ("GA", "GB")):
+        print(f"{cell.name} {first}: {counts[first]} {census.areas[first]}", flush=True)
+        print(f"{cell.name} {second}: {counts[second]} {census.areas[second]}", flush=True)
+        assert counts[first] == counts[second]
+        assert census.areas[first] == census.areas[second]
 
 
 def test_pfet_pair_has_one_well_over_both_rows_and_the_tap():

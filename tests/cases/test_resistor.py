@@ -5,19 +5,15 @@ import re
 import klayout.db as db
 import pytest
 
-from gazlet import tech
+from gazlet import grid, tech
 from gazlet.benches import resistor as bench
 from gazlet.primitives import resistor
 from gazlet.primitives.checks import ParameterError
 from gazlet.primitives.mos import MosArray
 from gazlet.primitives.resistor import Resistor
 
-# Cells of the proposed grid, one per width
-POINTS = [
-    Resistor("test_xres_w0p35_l10_s4", 0.35, 10.0, 4),
-    Resistor("test_xres_w0p69_l5_s3", 0.69, 5.0, 3),
-    Resistor("test_xres_w1p41_l20_s2", 1.41, 20.0, 2),
-]
+# Cells of the signed-off grid, one per width
+POINTS = grid.RESISTORS
 
 # Instance line of one segment in the schematic
 INSTANCE = re.compile(r"^(XR\S+) (\S+) (\S+) (\S+) sky130_fd_pr__res_xhigh_po w=(\S+) l=(\S+)$", re.M)
