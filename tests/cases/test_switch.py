@@ -265,3 +265,79 @@ def test_study_needs_the_kit_root(study, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(RuntimeError, match="PDK_ROOT"):
         study.main([])
+
+
+def pulse(line):
+    """Return the arguments of a PULSE source line."""
+    return re.search(r"PULSE\((.*)\)", line).group(1).split()
+
+
+@pytest.mark.parametrize("skew", [-100, 0, 50])
+def test_study_clkb_starts_its_edges_skew_ps_after_clk(study, skew):
+    clk, _, clkb = study.clocks(skew)
+    assert clk in bench.stimulus()
+    high, low, delay, *rest = pulse(clkb)
+    print(f"skew {skew} ps: CLK {pulse(clk)}, CLKB {pulse(clkb)}")
+    assert (high, low) == ("{vdd}", "0") and pulse(clk)[:2] == ["0", "{vdd}"]
+    assert rest == pulse(clk)[3:]
+    assert seconds(delay) - seconds(pulse(clk)[2]) == pytest.approx(skew * 1e-12)
+
+
+def test_study_clkb_comes_late_with_a_positive_skew(study):
+    clk = seconds(pulse(study.clocks(0)[0])[2])
+    assert seconds(pulse(study.clocks(50)[2])[2]) > clk > seconds(pulse(study.clocks(-50)[2])[2])
+
+
+def test_study_skewed_deck_changes_only_clkb_and_keeps_one_thread(study, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "kit")
+    exact, skewed = study.deck(GRID).splitlines(), study.deck(GRID, 0).splitlines()
+    changed = sorted(set(exact) ^ set(skewed))
+    assert changed == ["* CLKB is the exact complement of CLK", "* CLKB late by 0 ps against CLK",
+                       "* held step study at tt, 27 C", "* held step study with CLKB late by 0 ps at tt, 27 C",
+                       "Eclkb clkb 0 vdd clk 1", "Vclkb clkb 0 PULSE({vdd} 0 100000p 200p 200p 1u 10u)"]
+    assert "set num_threads=1" in skewed
+
+
+def test_study_skew_refuses_a_bench_whose_clock_lines_changed(study, monkeypatch):
+    monkeypatch.setattr(bench, "stimulus", lambda: ["Vdd vdd 0 {vdd}", "Vclk clk 0 1.8", "Vclkb clkb 0 0"])
+    with pytest.raises(RuntimeError, match="clock lines are no longer"):
+        study.stimulus(50)
+
+
+def test_study_reads_the_step_of_a_skewed_run(study):
+    assert study.held(OUTPUT, GRID[:1]) == [pytest.approx(-0.01546713)]
+
+
+@pytest.mark.parametrize("change, message", [
+    (("drawn0_mv = ", "drawn0_volts = "), "drawn0_mv 0 times"),
+    (("-1.546713000e-02", "-1.54e-0z"), "not a number"),
+])
+def test_study_refuses_a_skewed_run_without_its_figure(study, change, message):
+    with pytest.raises(RuntimeError, match=message):
+        study.held(OUTPUT.replace(*change), GRID[:1])
+
+
+@pytest.mark.parametrize("pulsed, passes", [(-0.0153, True), (-0.0157, True), (-0.0150, False), (0.01547, False)])
+def test_study_holds_the_pulse_source_within_two_percent_at_zero_skew(study, pulsed, passes):
+    rows = study.compare(GRID[:1], [-0.01547], [pulsed])
+    print(f"pulse {pulsed} mV against -0.01547 mV: {100 * rows[0][3]:.1f} %")
+    if passes:
+        study.check(rows)
+    else:
+        with pytest.raises(RuntimeError, match="levels or sense are wrong"):
+            study.check(rows)
+
+
+@pytest.mark.parametrize("zero_skew, passes", [("-1.546713000e-02", True), ("-1.600000000e-02", False)])
+def test_study_prints_the_skew_table_only_when_zero_skew_agrees(study, monkeypatch, capsys, zero_skew, passes):
+    monkeypatch.setenv("PDK_ROOT", "kit")
+    monkeypatch.setattr(study, "CELLS", GRID[:1])
+    skewed = OUTPUT.replace("-1.546713000e-02", zero_skew)
+    monkeypatch.setattr(study, "run", lambda folder, cells, skew=None: skewed if skew == 0 else OUTPUT)
+    result = study.main([])
+    printed = capsys.readouterr().out
+    print(printed)
+    if passes:
+        assert result == 0 and "CLKB late by +N ps" in printed
+    else:
+        assert result.startswith("FAIL: the pulse-made CLKB at 0 ps misses") and "CLKB late by +N ps" not in printed
