@@ -922,7 +922,8 @@ on ``B``, and the substrate comes out as a node of its own that ``B`` does not
 reach. LVS does not see the deep n-well itself: an island drawn without it
 would tie ``B`` to the substrate through the p-tap ring and still match. The
 guard check (``gazlet:check:guard``, not written yet) is the check meant to
-catch that.
+catch that. Until it covers a block, ``doc/misses.rst`` lists the miss with
+the generator tests that stand in for it.
 
 Signed-off grid
 ---------------
@@ -1389,3 +1390,30 @@ two fingers a device 20 nm shorter than L, in the layout generator only.
 ``signoff`` applies it to a copy of the project, rebuilds the cells there with
 ``make cells`` and must see LVS fail. LVS of ``gazlet_npair_w2_l0p5_f2``
 fails on the device's L, 0.48 µm drawn against 0.5 µm in the schematic.
+
+Cut census
+~~~~~~~~~~
+
+``gazlet.checks.cuts`` counts the licons, mcons and vias of each net of a
+drawn cell. It splits diffusion at every gate and poly at every resistor body,
+joins each cut to the one shape below and the one shape above it, and names
+each net from the labels on its metals. A via3 over a capm joins the MiM's top
+plate. The census fails on a cut that joins no shape or two shapes on one
+side, and on a net that carries two different labels.
+
+``tests/cases/cuts.toml`` holds the count of every net of every grid cell, and
+``tests/cases/test_cuts.py`` compares each drawing with it. When you change a
+generator on purpose, check the counts that moved, then write the table again:
+
+.. code-block:: sh
+
+   python3 -m gazlet.checks.cuts --grid > tests/cases/cuts.toml
+
+To count the cuts of built cells, give their GDS files instead, such as
+``python3 -m gazlet.checks.cuts build/gds/gazlet_nfet_w1_l0p15_f1.gds``. It
+exits with 2 on a missing or unreadable file or a drawing it cannot count.
+
+The table catches a generator that draws one cut fewer, which no gate of
+``signoff`` would catch where the cut has others in parallel. It reads the
+generators' drawings, not the built GDS, so a cut lost from a file after the
+build passes it. ``doc/misses.rst`` lists that miss.

@@ -1,0 +1,144 @@
+Known misses
+============
+
+This list names each known way in which a wrong drawing of a gazlet cell
+still passes the sign-off. ``signoff/pending`` lists what is not met or not
+built yet, and this list covers what passes although it is wrong. CI prints
+both at the end of every run. Read them before you take a cell into a chip.
+
+Each row says what is wrong in the drawing, which gates it passes, what
+stands in for the missing gate, and by how much the miss moves the sign-off
+bench where a run has measured it. The gates are those of
+``signoff/primitives.toml``: DRC, LVS, extraction and one bench row for each
+primitive kind at tt, ss_hot and ff_cold.
+
+A stand-in is a test under ``tests/cases`` that checks what a generator
+draws. ``make test`` runs every stand-in, so a change to a generator that
+brings a miss back fails there. A stand-in does not read the built GDS, so a
+shape lost from a file after the build passes it too. Nothing at all stands
+in for some rows, and those rows say so.
+
+Misses of the primitives
+------------------------
+
+The figures of P4 and P5 come from ``studies/misses/bench_reach.py``, those
+of P6 from ``studies/switch/held_step.py`` and those of P7 to P9 from the
+procedure in ``studies/misses/README.rst``. Each study's README holds what
+its run printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 22 29 22
+
+   * - id
+     - wrong drawing
+     - gates it passes
+     - what stands in
+     - bench figure
+   * - P1
+     - A MOS finger array or a current mirror with an end dummy left out,
+       or with one dummy too many.
+     - LVS, which drops a device whose terminals all lie on one net. The mos
+       and mirror benches, in which an end dummy carries no current.
+     - ``test_grid.py::test_schematic_and_layout_agree_on_device_count``
+       counts the gates that each grid cell draws, dummies included, against
+       its schematic and its parameters.
+     - Not measured.
+   * - P2
+     - A p-tap or n-well guard ring broken by a gap, in its tap alone or
+       through its li and met1 as well.
+     - LVS, in which the ring stays one net whether it is closed or open. The
+       mos bench, which holds every ring at a source.
+     - ``test_grid.py::test_every_ring_is_closed_on_each_layer`` checks that
+       the tap, li and met1 of every grid ring cell, island and resistor each
+       close around one hole, and so does the well of every n-well ring.
+     - None. A ring carries no current in the mos bench.
+   * - P3
+     - A deep n-well island drawn without its deep n-well.
+     - LVS, which does not see the deep n-well, so that ``B`` joins the
+       substrate unseen. The mos bench, which ties ``B`` and the substrate to
+       the same 0 V.
+     - ``test_island.py::test_dnwell_encloses_both_rings_and_the_device`` and
+       ``test_nwell_ring_sits_on_the_dnwell_edge`` on both grid islands. The
+       guard check (``gazlet:check:guard``, pending) is meant to cover the
+       channel's input device.
+     - None, for the reason in the second column.
+   * - P4
+     - A segmented resistor whose layout has other segments than its
+       schematic for the same body, such as two 20 µm segments in place of
+       four 10 µm ones. A schematic segment whose substrate terminal is on a
+       net other than ``B``.
+     - LVS, which merges resistors in series before it compares sizes. The
+       resistor bench, which sees only the change of the total resistance.
+     - ``test_resistor.py::test_drawn_and_schematic_bodies_agree`` compares
+       the count, width and length of the drawn bodies with the schematic's
+       segments on every grid resistor.
+       ``test_schematic_chain_runs_from_p_to_n_with_dummies_on_b`` puts every
+       segment's third terminal on ``B``.
+     - Half or twice the segments for the same body move ``r_error_pct`` by
+       +0.145 %, −0.018 % and −0.081 % for the 0.35, 0.69 and 1.41 µm grid
+       resistors at tt, against a limit of ±5 %.
+   * - P5
+     - A common-centroid pair whose drain wiring differs between ``DA`` and
+       ``DB``.
+     - LVS. The pair bench, which measures a DC offset with equal loads, so
+       that the drain wiring acts only through the output conductance.
+     - ``test_pair.py::test_both_devices_have_alike_wiring`` checks on both
+       grid pairs that ``DA`` and ``DB``, and ``GA`` and ``GB``, have the same
+       cuts on each layer and the same drawn area on each metal.
+     - Extra resistance in ``DA`` moves ``offset_mv`` by 6.6e-5 mV/Ω on the
+       nfet pair and −1.56e-4 mV/Ω on the pfet pair at tt. The ±0.5 mV limit
+       takes about 7.5 and 3.2 kΩ.
+   * - P6
+     - A switch whose dummies cancel the held step only under an exact
+       complementary clock, or that moves net charge over a whole clock
+       period.
+     - The switch row, which judges one opening edge with ``CLKB`` the exact
+       complement of ``CLK``.
+     - The held-step study runs the schematics with ``CLKB`` skewed, outside
+       CI. Nothing stands in for the net charge over a period, which review
+       row S7 budgets for the channel's offset row.
+     - ``CLKB`` 100 ps early grows the held step of the 2 µm switch from
+       −0.048 to −0.058 mV at tt, and 100 ps late shrinks it by 3 %, against a
+       limit of ±2 mV.
+   * - P7
+     - One licon of 31 in parallel deleted from the body tap of
+       ``gazlet_nmirror_w2_l1_1to2``, at (4.880, −1.160) µm, on ``B``.
+     - DRC, LVS, extraction and every bench at the three corners, in a random
+       layout fault draw over the grid.
+     - ``test_cuts.py::test_each_net_keeps_its_cuts`` compares the cuts of
+       each net of each grid cell with ``tests/cases/cuts.toml``, so a
+       generator that draws one cut fewer fails. Nothing sees a cut lost from
+       the built GDS.
+     - ``ratio_error_pct`` reads +0.1799, +0.1601 and +0.2024 % at tt, ss_hot
+       and ff_cold, with and without the licon alike.
+   * - P8
+     - One mcon of 64 in parallel deleted from the p-tap ring of
+       ``gazlet_xres_w0p69_l5_s3``, at (−0.890, 6.290) µm, on ``B``.
+     - As P7.
+     - As P7.
+     - ``r_error_pct`` reads +0.5044, +0.4389 and +0.5935 % at tt, ss_hot and
+       ff_cold, with and without the mcon alike.
+   * - P9
+     - One via2 of 11 in parallel deleted from
+       ``gazlet_mimcap_u4p85_3x3_g3``, at (2.725, −0.400) µm, where the bottom
+       dummy row's met2 track meets the left dummy column's plate on
+       ``DUMMY``.
+     - As P7.
+     - As P7.
+     - ``cap_error_pct`` of groups A, B and C reads +3.866, +3.668 and
+       +3.988 % at tt, +3.339, +3.168 and +3.445 % at ss_hot and +4.514,
+       +4.282 and +4.657 % at ff_cold, with and without the via2 alike.
+
+P7 to P9 sit on nets that the benches hold at a source and that carry no
+current there, so no bench can see them. A cut deleted where it is the only
+one opens its net, and LVS fails.
+
+Adding a row
+------------
+
+Add a row as soon as you find another way in which a wrong drawing passes,
+whether a run, a probe or a line of reasoning shows it, and say which one it
+was. Write the test that stands in for it where a generator test can, and
+name it in the row. Remove a row only when a gate of ``signoff`` or of this
+project catches the miss, and name that gate in the commit.

@@ -16,6 +16,8 @@ The first release holds the primitives, a charge readout channel for capacitive 
 
 `signoff` is a tool the project needs but does not hold. Its last line gives the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
+A pass does not cover every way in which a drawing can be wrong. `doc/misses.rst` lists each known way in which a wrong drawing still passes the sign-off, with the test that stands in for the missing gate. Read it beside `signoff/pending` before you take a cell into a chip.
+
 ## Build and sign off
 
 On a fresh machine these two commands do all the set-up and run everything:
@@ -47,6 +49,7 @@ Each configuration includes its locked limits file, `signoff/NAME.limits.toml`, 
 | `gazlet/grid.py` | the signed-off grid of primitive cells |
 | `gazlet/benches/` | bench decks written for the grid, the kit's model lines for the project's own ngspice runs, and the 4kT/R noise sources of res_xhigh_po bodies |
 | `gazlet/build.py` | writes every layout, schematic and bench deck |
+| `gazlet/checks/` | the cut census, which counts the contacts and vias of each net of a drawn cell |
 | `signoff/` | configurations, locked limits and the pending list |
 | `tests/cases/` | pytest modules and the inputs that the project writes for them |
 | `tests/fixtures/` | files that the tests take from elsewhere |
@@ -54,7 +57,8 @@ Each configuration includes its locked limits file, `signoff/NAME.limits.toml`, 
 | `studies/review/` | behavioural studies of the plan's review cases |
 | `studies/contacts/` | where the series resistance of a one-finger array comes from |
 | `studies/switch/` | the switch's held step with and without its dummies |
-| `doc/` | user guide and the design review table |
+| `studies/misses/` | the bench figures of the known misses |
+| `doc/` | user guide, the design review table and the list of known misses |
 
 ## Tests
 
@@ -62,7 +66,7 @@ Each configuration includes its locked limits file, `signoff/NAME.limits.toml`, 
 
 ## CI
 
-`.ci/run` installs the Python dependencies, builds, runs `make test`, runs `signoff run` on every configuration and prints `signoff/pending`. It fails when any step or any `signoff run` fails. Run it on a fresh clone with an empty home folder:
+`.ci/run` installs the Python dependencies, builds, runs `make test`, runs `signoff run` on every configuration, and prints `signoff/pending` and then `doc/misses.rst`. It fails when any step or any `signoff run` fails. Run it on a fresh clone with an empty home folder:
 
 ```sh
 clone=$(mktemp -d) && git clone . "$clone" && cd "$clone" && HOME=$(mktemp -d) bash .ci/run
