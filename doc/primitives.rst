@@ -520,6 +520,12 @@ Without dummies the step is negative, because at 0.9 V the electrons that
 the nfet releases outweigh the holes of the pfet. The dummies take back all
 but 6 % to 7 % of it.
 
+The same study also runs each schematic with ``CLKB`` from a source of its
+own, skewed against ``CLK``. An early ``CLKB`` costs more than a late one. At
+100 ps early the step of ``gazlet_switch_w2_l0p15`` grows from −0.048 to
+−0.058 mV, and at 100 ps late it shrinks by 3 %. ``studies/switch/README.rst``
+holds the whole table of that run.
+
 Guard rings
 -----------
 
