@@ -42,14 +42,14 @@ RINGED = [*grid.RINGS, *grid.ISLANDS, *grid.RESISTORS]
 
 
 def expected_rings(cell):
-    taps = 2 if isinstance(cell, grid.Island) else 1
-    wells = 1 if isinstance(cell, grid.Island) or getattr(cell, "ring_kind", "") == "nwell" else 0
-    return {"tap": taps, "li": taps, "met1": taps, "nwell": wells}
+    island = isinstance(cell, grid.Island)
+    nwell_ring = isinstance(cell, grid.RingCell) and cell.ring_kind == "nwell"
+    taps = 2 if island else 1
+    return {"tap": taps, "li": taps, "met1": taps, "nwell": 1 if island or nwell_ring else 0}
 
 
 def closed_rings(drawing, layer):
-    """Count the merged shapes of a layer that close around exactly one hole."""
-    drawing.merge()
+    """Count the shapes of a merged drawing's layer that close around exactly one hole."""
     if layer not in drawing.boxes:
         return 0
     region = db.Region(drawing.cell.shapes(drawing.layer(layer)))
@@ -59,6 +59,7 @@ def closed_rings(drawing, layer):
 @pytest.mark.parametrize("cell", RINGED, ids=[cell.name for cell in RINGED])
 def test_every_ring_is_closed_on_each_layer(cell):
     drawing = grid.draw(cell)
+    drawing.merge()
     found = {layer: closed_rings(drawing, layer) for layer in expected_rings(cell)}
     print(f"{cell.name}: closed rings {found}", flush=True)
     assert found == expected_rings(cell)
