@@ -2,8 +2,9 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CHECKS := gain enc startup loopgain extrapolation
 
-.PHONY: all install layouts cells signoff test clean
+.PHONY: all install layouts cells signoff test checks clean
 
 all: signoff
 
@@ -33,6 +34,15 @@ signoff: layouts
 
 test: install
 	$(PYTHON) -m pytest -q
+
+# Run the channel's own checks on the built netlist, and fail when any of them fails
+checks: layouts
+	@status=0; \
+	for check in $(CHECKS); do \
+		echo "== check $$check"; \
+		$(PYTHON) -m gazlet.checks.$$check || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

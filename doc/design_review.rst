@@ -7,13 +7,16 @@ or change the readout channel or the auto-zeroed OTA, and add the named test
 with the part it guards.
 
 The first section covers the design review of the first plan. The second
-covers the four cases of issue 6, which were run as short behavioural studies
-under ``studies/review/``.
+covers the four cases of issue 6 (R1 to R4 of the plan's second review), which
+were run as short behavioural studies under ``studies/review/``. The third
+covers the review of the changed channel plan (C1 to C3 and three minor
+findings).
 
-The channel and the OTA are not built yet, so none of their benches exists. A
-row whose test is not written names the part that will carry it and, where the
-locked pending list has one, its pending key. The rule for each unbuilt part
-belongs in that part's description until the part is built.
+The channel is built at schematic level. Its benches run in
+``signoff run signoff/channel.toml`` at three corners, and its own checks run
+as ``make checks``. ``doc/channel.rst`` gives the figures. The OTA is not built
+yet. A row whose test is not written names the part that will carry it and,
+where the locked pending list has one, its pending key.
 
 Findings on the first plan
 --------------------------
@@ -42,9 +45,9 @@ row through the way it is printed.
        non-inverting input, ``vref`` its inverting input, and the output
        current charges a grounded Cblr, so the loop is negative at every
        frequency.
-     - The channel start-up test from 20 mV off for at least 5 ms at three
-       corners (``gazlet:check:startup``) and the channel's baseline bench.
-       Neither is built yet.
+     - ``gazlet.checks.startup`` starts ``out`` 20 mV from ``vref``, and
+       ``blr`` at each end of its range, at three corners, and the channel's
+       ``baseline`` bench runs at three corners.
    * - S2
      - With ``pre`` on the shaper's non-inverting input, both shaper inputs
        followed ``pre`` from 0.55 V at rest to 1.05 to 1.33 V at 100 fC. No
@@ -55,9 +58,9 @@ row through the way it is printed.
        non-inverting input sits at ``vref``, about 1.1 V. Pulses at ``out`` go
        negative. Case 1 of issue 6 shows that this coupling turns the shaper
        into a differentiator, so the fix is open again.
-     - The channel's linearity bench from 1 to 100 fC at three corners, and
-       the crossings with 100 fC at ss/−20 °C and ff/85 °C
-       (``gazlet:crossings``). Neither is built yet.
+     - The channel's ``linearity`` bench from 1 to 100 fC at three corners.
+       The crossings with 100 fC at ss/−20 °C and ff/85 °C
+       (``gazlet:crossings``) are not run yet.
    * - S3
      - The idle half's output sat 20 to 50 mV from ``blr`` and shared charge
        with it at every ping-pong swap. ``out`` stepped by 2 to 7 mV each half
@@ -68,8 +71,10 @@ row through the way it is printed.
        swap, and ``blr`` is low-passed with 5 to 10 µs. The ripple row
        ``baseline.ripple_mv_pp`` joins the locked channel limits, and the pulse
        and pileup benches put their pulse just after a swap.
-     - The ripple row at three corners, and the pulse and pileup benches with
-       the swap-aligned pulse. The channel benches are not built yet.
+     - The ripple row at three corners, and the ``pulse`` and ``pileup``
+       benches, which place their pulse just after a ``clk`` edge. The
+       channel has no ping-pong swap until the auto-zeroed OTA is in, so
+       these benches cannot show the swap step yet.
    * - S4
      - The active half's hold node has no driven DC path, so the operating
        point leaves it near 0 V and the baseline starts tens of mV off. A cold
@@ -81,9 +86,9 @@ row through the way it is printed.
        is extrapolated from three windows of whole clock periods. Benches use
        only top-cell labels, every run sets its maximum time step, and one
        extracted sample is timed at ss_hot before the sample plan is fixed.
-     - One tt sample run to full settling, which must agree with the
-       extrapolated figure within 0.05 mV. It belongs to the channel's
-       baseline bench, not built yet.
+     - ``gazlet.checks.extrapolation`` runs one tt sample to full settling
+       and holds it to the extrapolated figure within 0.05 mV. The
+       ``baseline`` bench uses only the probe ports.
    * - S5
      - A fault that fails a spec row simulates the whole row again on one core
        of two. The two nominal offset rows and one offset fault would take 40
@@ -111,9 +116,8 @@ row through the way it is printed.
        ss/85 °C for a whole-channel ENC of 1000 e- or less. The ENC formula
        takes γ and the 1/f coefficient from the gm/ID tables at 10 MHz and
        1 kHz, and includes the load, Rf and kT/C.
-     - The channel's noise bench at three corners and the ENC formula check
-       within 30 % at tt (``gazlet:check:enc``), with the sizing module
-       (``gazlet:sizing``). None is built yet.
+     - The channel's ``noise`` bench at three corners, ``gazlet.checks.enc``
+       within 30 % at tt, and the sizing module ``gazlet.sizing``.
    * - S7
      - The loop forces the mean integrator current to zero, so a net switch
        charge q per clock period becomes a fixed input offset q·f_clk/g_int.
@@ -138,7 +142,7 @@ row through the way it is printed.
      - minor
      - The BLR corner is bounded at 600 Hz at every corner, which leaves 1 %
        on a 3 fC pulse.
-     - The channel's pileup bench at three corners, not built yet.
+     - The channel's ``pileup`` bench at three corners.
    * - M2
      - With ``vref`` at the top of its first range, 0.7 V, the OTA's pfet
        input pair kept only 56 to 72 mV of tail headroom at ff/−20 °C.
@@ -153,8 +157,8 @@ row through the way it is printed.
      - minor
      - ``enc_e`` is printed at 5 pF only, and the other points as
        ``enc_0pf_e`` and ``enc_10pf_e``.
-     - The channel's noise bench, not built yet.
-   * - C1
+     - The channel's ``noise`` bench prints ``enc_e`` once, at 5 pF.
+   * - K1
      - One report found 5 to 7 s of model loading in every ngspice run. That
        holds for ``.lib libs.tech/combined/sky130.lib.spice`` only. ``signoff``
        includes the ``combined/continuous`` files, and its runs start in about
@@ -194,9 +198,11 @@ row through the way it is printed.
 Cases of issue 6
 ----------------
 
-Each case of issue 6 was run as one study of the plan's arithmetic, with ideal
-elements. All four held for the plan. ``studies/review/README.rst`` says how to
-run each study and lists everything it printed.
+Each case of issue 6 (R1 to R4 of the second review) was run as one study of
+the plan's arithmetic, with ideal elements. All four held for the plan.
+``studies/review/README.rst`` says how to run each study and lists everything
+it printed. The last column says what covers each case in the built channel,
+which has the pole-zero shaper of the changed plan.
 
 .. list-table::
    :header-rows: 1
@@ -205,7 +211,7 @@ run each study and lists everything it printed.
    * - case
      - failing case
      - study and figure
-     - rule for the unbuilt part
+     - what covers it now
    * - 1
      - Cc into Rs parallel to Cs is a high-pass, so the shaper differentiates
        ``pre`` instead of integrating it. A charge gives a fast step and a
@@ -216,13 +222,11 @@ run each study and lists everything it printed.
        1.84 times the ideal CR-RC value, so the plan's 920 e- of series noise
        becomes 1693 e-. The gain is 12.4 mV/fC with ideal amplifiers against
        the 4 to 6 mV/fC limit.
-     - The channel's shaper integrates ``pre``. From ``pre`` to ``out`` it is a
-       DC-coupled low-pass of time constant τs, so that the only high-pass
-       sections in the signal path are Rf·Cf and the BLR. A coupling resistor
-       Rc carries a standing current from the rest level of ``pre``
-       (0.475 to 0.640 V over the crossings) to ``vref``, which a replica of
-       that level cancels. The noise of Rc and of the replica goes into the ENC
-       budget. The channel's pulse and noise benches carry it.
+     - The shaper integrates ``pre``. ``pre`` drives Rpz parallel to Cc in
+       series with Rc into the inverting integrator Rs parallel to Cs, so the
+       pulse is CR-RC with no differentiator after the preamplifier. The
+       ``pulse`` bench (gain and peaking time), the ``pileup`` bench and the
+       ``noise`` bench at three corners cover it.
    * - 2
      - Rb hangs straight on Cblr, so at DC the whole OTA current flows through
        Rb into the summing node. The loop gain is g_int·Rs = 0.6 whatever Rb
@@ -231,13 +235,9 @@ run each study and lists everything it printed.
        offset. An ideal unity buffer between Cblr and the filter brings it to
        0.00016 mV. With the OTA at its locked 60 dB the buffered loop still
        leaves 0.284 mV.
-     - A buffer with a MOS gate input drives the BLR filter and Rb from Cblr.
-       Its current goes into the power table, and its range covers ``vref``
-       plus or minus Rb/Rs times the largest shaper offset. The description
-       states the DC loop gain A·Rs/(Rb + Rfilter), with A the OTA's gain into
-       Cblr. Keep it at 100 or more, so that a 3 mV shaper offset leaves less
-       than 0.03 mV. A 60 dB OTA reaches that only with Rs/(Rb + Rfilter) of
-       0.1 or more. The channel's baseline bench carries it.
+     - A follower with a MOS gate input drives Rb, and nothing loads Cblr at
+       DC. The ``baseline`` bench at three corners, ``gazlet.checks.startup``
+       and ``gazlet.checks.loopgain`` cover it.
    * - 3
      - ngspice gives the res_xhigh_po body of Rs no thermal noise, and its
        bench source cannot be placed because Rs ends on the unlabelled summing
@@ -247,14 +247,10 @@ run each study and lists everything it printed.
        278 e- at 5 mV/fC. A channel that reads 1180 e- without it is at
        1212 e-, above the 1200 e- limit. An Rc of 120 kΩ on the same node, as
        in case 1, raises the two resistors to 519 e-.
-     - Label the shaper's summing node and the BLR filter node in the top
-       cell, and give every res_xhigh_po body on them its 4kT/R bench source.
-       ``gazlet.benches.noise`` writes those sources, and
-       ``tests/cases/test_noise.py`` shows kT/C within 5 % with them at 27
-       and 85 °C (64.39 and 70.33 µV on 1 pF) and 1.77 and 1.87 µV without.
-       The ENC formula carries kT/Cs·(1 + Rs/Rc + Rs/Rb), and Cs is sized
-       with that term inside the 1000 e- target. The channel's noise bench and
-       the ENC formula check carry it.
+     - Every resistor ends on a port or a probe port, and the ``noise`` bench
+       puts a 4kT/R source across each one's end ports. ``gazlet.checks.enc``
+       holds the formula's resistor terms to a ``.noise`` run of the same
+       network within 10 %.
    * - 4
      - No OTA bench is defined. A whole-period average, reused from the
        channel, lets opposite offsets of the two halves cancel, while a user
@@ -268,4 +264,82 @@ run each study and lists everything it printed.
        its own active phase after settling, and prints ``offset_sq_mv2`` as
        the mean of the two squares. The channel keeps its whole-period
        average, because the BLR integrates both halves, and its ripple row
-       sees the step between them. The OTA's offset bench carries it.
+       sees the step between them. The OTA is not built yet, so no bench
+       carries it. The channel's BLR is one OTA half without auto-zero.
+
+Review of the changed channel plan
+----------------------------------
+
+The pole-zero shaper and the buffered BLR were reviewed once more with short
+ngspice runs of a kit input device and ideal cascode, load and shaper. These
+rows name what covers each finding in the built schematic. ``doc/channel.rst``
+gives the figures of each run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - Above a few MHz Cc is nearly a short, and ``pre`` drives Rc into the
+       virtual ground. The preamplifier's loop gain there is only about 4.6,
+       so part of the charge reaches Cf late and the gain at ss/85 °C fell
+       below 4 mV/fC.
+     - serious
+     - The design is centred on simulated gain. Rs/Rc is 4, and the input
+       device is 300 µm rather than the 813 µm noise optimum, which keeps
+       Cgg small.
+     - The ``gain`` row at three corners on the schematic, and
+       ``gazlet.checks.gain``, which holds the pulse gain at tt to the
+       chain's formula with the loaded preamplifier from the operating-point
+       gm within 10 %.
+   * - C2
+     - The body capacitance of a segmented Rf makes the preamplifier decay
+       faster than Rf·Cf, so lumped values put the pole-zero network off and
+       pileup read −4.2 %.
+     - serious
+     - Rf and Rpz are netlisted segment by segment, and Rpz·Cc is set from
+       the simulated pileup. The schematic showed a larger effect than the
+       body capacitance: the preamplifier's finite open-loop gain lengthened
+       the decay by up to 18 % and moved it with the corner, which the
+       regulated cascode reduces.
+     - The ``pileup`` row at three corners on the schematic, with segmented
+       Rf and Rpz. It is still missed at tt and ff/−20 °C, and
+       ``signoff/pending`` gives the figures.
+   * - C3
+     - The standing current through Rpz and Rc moves ``out`` by about 21 mV,
+       and a BLR loop gain of 100 left 0.2 to 0.4 mV of it. The OTA's gain
+       was only known as a follower.
+     - serious
+     - τf is 2 µs, Rs/Rb is 0.31, and the transconductor is a telescopic
+       stage with cascodes on both sides, measured at the channel's own
+       operating point.
+     - ``gazlet.checks.loopgain`` prints the loop gain and the gain needed at
+       each corner, and the ``offset`` row runs 40 samples at each corner.
+   * - C4
+     - The lumped 4kT/R source across Rf reads 42 e-, where the segmented
+       network gives 60 e- at 27 °C.
+     - minor
+     - The noise bench keeps one lumped source for each resistor across its
+       end ports, and the hand formula carries the segmented network.
+     - ``gazlet.checks.enc`` and the ``gazlet.sizing`` test of the segmented
+       Rf term.
+   * - C5
+     - Rpz and Rc carry 0.16 to 0.33 µA of DC from ``pre``, so ``pre`` has a
+       DC load.
+     - minor
+     - The low-pass of the BLR moved in front of the follower, because its
+       resistor would carry this current and need 0.4 V more at the
+       follower's output.
+     - The operating-point test of ``tests/cases/test_channel_schematic.py``
+       and the ``baseline`` bench.
+   * - C6
+     - By 500 ns the BLR's low-pass has passed only 5 to 10 % of its step, so
+       pole-zero error, not the BLR, sets the pileup budget.
+     - minor
+     - Rpz·Cc is set from the simulated pileup.
+     - The ``pileup`` row at three corners.

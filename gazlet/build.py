@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from gazlet import grid
+from gazlet import grid, schematics
 from gazlet.benches import mimcap as mimcap_bench
 from gazlet.benches import mirror as mirror_bench
 from gazlet.benches import mos as mos_bench
@@ -26,7 +26,7 @@ BENCHES = {
 
 
 def build(root):
-    """Write every grid cell's GDS and SPICE, and the bench decks, under root."""
+    """Write every grid cell's GDS and SPICE, the bench decks and the channel netlist under root."""
     cells = grid.cells()
     for number, cell in enumerate(cells, 1):
         print(f"[{number}/{len(cells)}] {cell.name}", flush=True)
@@ -51,6 +51,9 @@ def build(root):
         bench.parent.mkdir(parents=True, exist_ok=True)
         bench.write_text(deck())
     print(f"wrote {len(cells)} cells and {len(BENCHES)} bench decks under {root / 'bench'}", flush=True)
+
+    # Channel netlist and its bench decks
+    schematics.build(root)
 
 
 def main(argv=None):

@@ -1,1 +1,1 @@
-"""Layout checks the project writes"""
+"""Checks the project writes"""

@@ -1,0 +1,83 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Linearity bench of the channel. 1 to 100 fC on 5 pF, one short transient per charge} -700 -560 0 0 0.4 0.4 {}
+T {Bservo holds out at vref through blr at the operating point only, and is zero in the transient.} -700 -500 0 0 0.25 0.25 {}
+C {gazlet_channel.sym} 0 0 0 0 {name=Xdut}
+C {lab_pin.sym} -120 -120 0 0 {name=l1 lab=in}
+C {lab_pin.sym} 120 -120 0 1 {name=l2 lab=out}
+C {lab_pin.sym} -120 -80 0 0 {name=l3 lab=vref}
+C {lab_pin.sym} -120 -40 0 0 {name=l4 lab=ibias}
+C {lab_pin.sym} -120 0 0 0 {name=l5 lab=clk}
+C {lab_pin.sym} 0 -180 0 1 {name=l6 lab=vdd}
+C {lab_pin.sym} 0 180 0 1 {name=l7 lab=0}
+C {lab_pin.sym} 120 -80 0 1 {name=l8 lab=pre}
+C {lab_pin.sym} 120 -40 0 1 {name=l9 lab=pz}
+C {lab_pin.sym} 120 0 0 1 {name=l10 lab=sum}
+C {lab_pin.sym} 120 40 0 1 {name=l11 lab=blr}
+C {lab_pin.sym} 120 80 0 1 {name=l12 lab=blrb}
+C {lab_pin.sym} 120 120 0 1 {name=l13 lab=blrf}
+C {vsource.sym} -700 400 0 0 {name=Vdd value=\{vdd\} savecurrent=false}
+C {lab_pin.sym} -700 370 0 1 {name=l14 lab=vdd}
+C {lab_pin.sym} -700 430 0 1 {name=l15 lab=0}
+C {vsource.sym} -500 400 0 0 {name=Vref value=1.1 savecurrent=false}
+C {lab_pin.sym} -500 370 0 1 {name=l16 lab=vref}
+C {lab_pin.sym} -500 430 0 1 {name=l17 lab=0}
+C {isource.sym} -300 400 0 0 {name=Ibias value=5u}
+C {lab_pin.sym} -300 370 0 1 {name=l18 lab=vdd}
+C {lab_pin.sym} -300 430 0 1 {name=l19 lab=ibias}
+C {vsource.sym} -100 400 0 0 {name=Vclk value="pulse(0 \{vdd\} 0.2u 1n 1n 24.999u 50u)" savecurrent=false}
+C {lab_pin.sym} -100 370 0 1 {name=l20 lab=clk}
+C {lab_pin.sym} -100 430 0 1 {name=l21 lab=0}
+C {capa.sym} 100 400 0 0 {name=Cdet value=5p}
+C {lab_pin.sym} 100 370 0 1 {name=l22 lab=in}
+C {lab_pin.sym} 100 430 0 1 {name=l23 lab=0}
+C {isource.sym} -700 700 0 0 {name=Iin value="pulse(0 1u 0.5u 0.1n 0.1n 0.9n 1)"}
+C {lab_pin.sym} -700 670 0 1 {name=l24 lab=in}
+C {lab_pin.sym} -700 730 0 1 {name=l25 lab=0}
+C {bsource.sym} -500 700 0 0 {name=Bservo VAR=I FUNC="'time > 0 ? 0 : 10u*tanh(100*(v(out)-v(vref)))'"}
+C {lab_pin.sym} -500 670 0 1 {name=l26 lab=0}
+C {lab_pin.sym} -500 730 0 1 {name=l27 lab=blr}
+C {code_shown.sym} 400 -560 0 0 {name=control only_toplevel=true value="* Integral nonlinearity of the channel over 1 to 100 fC
+
+* Start the operating point from the port levels and go straight to gmin stepping, because
+* the first Newton steps otherwise throw a res_xhigh_po body expression out of range in some
+* mismatch samples, and ngspice reports that as an error.
+.options noopiter
+.nodeset v(in)=0.59 v(pre)=0.59 v(pz)=1.097 v(sum)=1.105 v(out)=1.1 v(blr)=1.232 v(blrf)=1.232 v(blrb)=1.219 v(ibias)=0.672
+
+.control
+set num_threads=1
+
+* Hold the charges in fC and their amplitudes
+compose charges values 1 2 5 10 20 50 100
+let amplitudes = vector(7)
+let point = 0
+
+* Run one short transient per charge, Q/1 ns for 1 ns. Measure the drop of out below vref,
+* because meas keeps only seven digits of what it prints.
+foreach current 1u 2u 5u 10u 20u 50u 100u
+  alter @iin[pulse] = [ 0 $current 0.5u 0.1n 0.1n 0.9n 1 ]
+  tran 0.1n 0.9u 0 2n
+  let drop = v(vref) - v(out)
+  meas tran baseline avg drop from=0.3u to=0.5u
+  meas tran top max drop from=0.5u to=0.9u
+  let const.amplitudes[const.point] = top - baseline
+  let const.point = const.point + 1
+end
+
+* Fit the least-squares line through the amplitudes
+setplot const
+let charge_step = charges - mean(charges)
+let amplitude_step = amplitudes - mean(amplitudes)
+let slope = mean(charge_step * amplitude_step) / mean(charge_step * charge_step)
+let deviation = amplitude_step - slope * charge_step
+
+* Take the largest deviation as a share of the 100 fC amplitude
+let inl_pct = 100 * vecmax(abs(deviation)) / amplitudes[6]
+print inl_pct
+.endc
+"}

@@ -2,7 +2,7 @@
 
 gazlet is a Python package that draws SKY130 analog blocks from its own parameterised layout primitives. Each primitive is a Python function that draws a klayout.db cell and, from the same parameters but separate code, writes the matching SPICE subcircuit. Product chips take the signed-off cells from this library instead of redrawing them for every tapeout.
 
-The first release holds the primitives, a charge readout channel for capacitive sensors and the ping-pong auto-zeroed OTA of its baseline restorer. This version draws every primitive of the first release: the MOS finger array for nfet_01v8 and pfet_01v8, the interdigitated current mirror, the common-centroid ABBA differential pair, the charge-injection-cancelled switch, the p-tap and n-well guard rings, the unit MiM capacitor array with its dummy ring, the segmented res_xhigh_po resistor and the deep n-well island. `doc/primitives.rst` describes them.
+The first release holds the primitives, a charge readout channel for capacitive sensors and the ping-pong auto-zeroed OTA of its baseline restorer. This version draws every primitive of the first release: the MOS finger array for nfet_01v8 and pfet_01v8, the interdigitated current mirror, the common-centroid ABBA differential pair, the charge-injection-cancelled switch, the p-tap and n-well guard rings, the unit MiM capacitor array with its dummy ring, the segmented res_xhigh_po resistor and the deep n-well island. `doc/primitives.rst` describes them. The readout channel exists at schematic level, drawn in xschem and held to its specification at three corners before any layout. `doc/channel.rst` is its user guide.
 
 ## What you need
 
@@ -10,7 +10,8 @@ The first release holds the primitives, a charge readout channel for capacitive 
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the benches at three corners |
 | Python 3.11 with pip | the package, its tests and the layout generators |
-| ngspice 45, Magic, netgen, KLayout | run by `signoff` |
+| ngspice 45, Magic, netgen, KLayout | run by `signoff` and by the project's own checks |
+| xschem 3.4 | netlists the channel schematic and its benches during the build |
 | the sky130A kit under `$PDK_ROOT` | device models and rule decks |
 | `patch` | plants each deliberate test bug in a copy of the project, for `signoff` and the tests |
 
@@ -35,7 +36,7 @@ make test   # run the tests
 |---|---|
 | `signoff/primitives.toml` | every primitive grid cell: DRC, LVS, extraction and one bench per primitive kind |
 | `signoff/azota.toml` | the auto-zeroed OTA, not drawn yet |
-| `signoff/channel.toml` | the readout channel, not drawn yet |
+| `signoff/channel.toml` | the readout channel at schematic level: its benches at three corners and the offset row's 40 samples at each; the layout is not drawn yet |
 
 Each configuration includes its locked limits file, `signoff/NAME.limits.toml`, which is a copy of the project's specification and is never edited here. `signoff/pending` lists every row, cell and fault that is not met or not built yet, with its reason. CI prints it at the end of every run.
 
@@ -49,7 +50,11 @@ Each configuration includes its locked limits file, `signoff/NAME.limits.toml`, 
 | `gazlet/grid.py` | the signed-off grid of primitive cells |
 | `gazlet/benches/` | bench decks written for the grid, the kit's model lines for the project's own ngspice runs, and the 4kT/R noise sources of res_xhigh_po bodies |
 | `gazlet/build.py` | writes every layout, schematic and bench deck |
-| `gazlet/checks/` | the cut census, which counts the contacts and vias of each net of a drawn cell |
+| `gazlet/schematics.py` | netlists the xschem schematics and benches and puts in the sizes of the parameter file |
+| `gazlet/blocks/channel.toml` | every size of the readout channel, for its schematic and its future layout |
+| `gazlet/sizing/` | gm/ID tables of nfet_01v8 and pfet_01v8, input-device sizing and the ENC hand formula |
+| `xschem/` | the channel's schematic cells and its bench schematics |
+| `gazlet/checks/` | the cut census, and the channel's own checks (gain, ENC, start-up, BLR loop gain, baseline extrapolation), run by `make checks` |
 | `signoff/` | configurations, locked limits and the pending list |
 | `tests/cases/` | pytest modules and the inputs that the project writes for them |
 | `tests/fixtures/` | files that the tests take from elsewhere |
@@ -66,7 +71,7 @@ Each configuration includes its locked limits file, `signoff/NAME.limits.toml`, 
 
 ## CI
 
-`.ci/run` installs the Python dependencies, builds, runs `make test`, runs `signoff run` on every configuration, and prints `signoff/pending` and then `doc/misses.rst`. It fails when any step or any `signoff run` fails. Run it on a fresh clone with an empty home folder:
+`.ci/run` installs the Python dependencies, builds, runs `make test`, runs the channel's own checks, runs `signoff run` on every configuration, and prints `signoff/pending` and then `doc/misses.rst`. A check that misses its bound passes CI only while `signoff/pending` lists it. It fails when any step or any `signoff run` fails. Run it on a fresh clone with an empty home folder:
 
 ```sh
 clone=$(mktemp -d) && git clone . "$clone" && cd "$clone" && HOME=$(mktemp -d) bash .ci/run
