@@ -290,13 +290,16 @@ gives the figures of each run.
        so part of the charge reaches Cf late and the gain at ss/85 °C fell
        below 4 mV/fC.
      - serious
-     - The design is centred on simulated gain. Rs/Rc is 4, and the input
-       device is 300 µm rather than the 813 µm noise optimum, which keeps
-       Cgg small.
+     - The design is centred on simulated gain. Rs/Rc is 3.5, a regulated
+       cascode raises the preamplifier's gain, and the input device is 300 µm
+       rather than the noise optimum of about 860 µm, which keeps Cgg small.
      - The ``gain`` row at three corners on the schematic, and
        ``gazlet.checks.gain``, which holds the pulse gain at tt to the
-       chain's formula with the loaded preamplifier from the operating-point
-       gm within 10 %.
+       chain's formula within 10 %. The formula models the preamplifier and
+       the shaper amplifier device by device from the operating point. It
+       shows that above about 4 MHz the regulated cascode falls back to a
+       plain cascode of about 150 kΩ at ``pre``, which adds about a third
+       to the load of Rc.
    * - C2
      - The body capacitance of a segmented Rf makes the preamplifier decay
        faster than Rf·Cf, so lumped values put the pole-zero network off and
@@ -308,8 +311,8 @@ gives the figures of each run.
        the decay by up to 18 % and moved it with the corner, which the
        regulated cascode reduces.
      - The ``pileup`` row at three corners on the schematic, with segmented
-       Rf and Rpz. It is still missed at tt and ff/−20 °C, and
-       ``signoff/pending`` gives the figures.
+       Rf and Rpz. It is met, and above the ±1.5 % target at tt and
+       ff/−20 °C.
    * - C3
      - The standing current through Rpz and Rc moves ``out`` by about 21 mV,
        and a BLR loop gain of 100 left 0.2 to 0.4 mV of it. The OTA's gain

@@ -142,3 +142,14 @@ whether a run, a probe or a line of reasoning shows it, and say which one it
 was. Write the test that stands in for it where a generator test can, and
 name it in the row. Remove a row only when a gate of ``signoff`` or of this
 project catches the miss, and name that gate in the commit.
+
+Failing test cases
+------------------
+
+A test case that fails on the design as it stands stays in the suite and gets
+a row here, with its node id in double back-quotes and the reason.
+``tests/cases/conftest.py`` reads the node ids from this section, and pytest
+reports each listed case as an expected failure instead of failing the run. A
+listed case that starts to pass fails the run until you take its row off.
+
+No test case is listed at present.

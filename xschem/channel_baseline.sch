@@ -35,22 +35,58 @@ C {lab_pin.sym} -100 430 0 1 {name=l21 lab=0}
 C {capa.sym} 100 400 0 0 {name=Cdet value=5p}
 C {lab_pin.sym} 100 370 0 1 {name=l22 lab=in}
 C {lab_pin.sym} 100 430 0 1 {name=l23 lab=0}
-C {bsource.sym} -700 700 0 0 {name=Bservo VAR=I FUNC="'time < 50u ? 10u*tanh(100*(v(out)-v(vref))) : 0'"}
+C {bsource.sym} -700 700 0 0 {name=Bservo VAR=I FUNC="'time < 50u ? servo_limit*tanh((v(out)-v(vref))*1m/servo_limit) : 0'"}
 C {lab_pin.sym} -700 670 0 1 {name=l24 lab=0}
 C {lab_pin.sym} -700 730 0 1 {name=l25 lab=blr}
 C {code_shown.sym} 400 -560 0 0 {name=control only_toplevel=true value="* Baseline offset and ripple of the channel with no input
 
-* Start the operating point from the port levels and go straight to gmin stepping, because
-* the first Newton steps otherwise throw a res_xhigh_po body expression out of range in some
-* mismatch samples, and ngspice reports that as an error.
-.options noopiter
-.nodeset v(in)=0.59 v(pre)=0.59 v(pz)=1.097 v(sum)=1.105 v(out)=1.1 v(blr)=1.232 v(blrf)=1.232 v(blrb)=1.219 v(ibias)=0.672
+* Start the operating point from the port levels and go straight to gmin stepping, and tie
+* every node to ground through 1e15 ohm. Without these the Newton steps throw a res_xhigh_po
+* body expression out of range in some mismatch samples, which ngspice reports as an error.
+* The shunts move the baseline by about 1 uV.
+.options noopiter rshunt=1e15
+.nodeset v(in)=0.575 v(pre)=0.575 v(pz)=1.1 v(sum)=1.109 v(out)=1.1 v(blr)=1.261 v(blrf)=1.261 v(blrb)=1.246 v(ibias)=0.664
+
+* Bound the servo current, 1 mS about vref
+.param servo_limit=1u
 
 .control
 set num_threads=1
 
+* Hold the figures and whether the run starts inside the rails
+let plausible = 0
+let offset_sq_mv2 = 0
+let ripple_mv_pp = 0
+
 * Run the servo for one clock period, then 300 us free
 tran 1u 350u 0 1u
+
+* Check that the run starts inside the rails with out at vref
+let rail = v(vdd)[0]
+let inside = abs(v(out)[0] - v(vref)[0]) lt 1m
+foreach port in pre pz sum blr blrb blrf
+  let inside = inside and (v($port)[0] gt 0) and (v($port)[0] lt rail)
+end
+let const.plausible = inside
+
+* Run again with the servo bound at 10 uA, then 100 nA, while the start lies outside the
+* rails. ngspice can settle in a spurious solution with res_xhigh_po bodies at hundreds of
+* volts, and the samples where it does so change with the servo's bound.
+foreach limit 10u 100n
+  if const.plausible
+    break
+  end
+  alterparam servo_limit = $limit
+  reset
+  tran 1u 350u 0 1u
+  * Check that the run starts inside the rails with out at vref
+  let rail = v(vdd)[0]
+  let inside = abs(v(out)[0] - v(vref)[0]) lt 1m
+  foreach port in pre pz sum blr blrb blrf
+    let inside = inside and (v($port)[0] gt 0) and (v($port)[0] lt rail)
+  end
+  let const.plausible = inside
+end
 
 * Average out - vref over three whole clock periods, 100 us apart. Measure the difference,
 * because meas keeps only seven digits of what it prints.
@@ -66,13 +102,12 @@ let step_first = second - first
 let step_second = third - second
 let bend = step_second - step_first
 let final = third
-if abs(bend) > 1e-3 * (abs(step_first) + abs(step_second)) & abs(step_second) < abs(step_first)
+if (abs(bend) gt 1e-3 * (abs(step_first) + abs(step_second))) and (abs(step_second) lt abs(step_first))
   let final = third - step_second * step_second / bend
 end
 
 * Square the offset in mV
-let offset_sq_mv2 = (1e3 * final) * (1e3 * final)
-print offset_sq_mv2
+let const.offset_sq_mv2 = (1e3 * final) * (1e3 * final)
 
 * Remove the settling's straight-line trend over the last two clock periods
 meas tran early avg offset from=250u to=300u
@@ -80,7 +115,15 @@ let trend = early + (third - early) * (time - 275u) / 50u
 let residual = offset - trend
 meas tran residual_top max residual from=250u to=350u
 meas tran residual_bottom min residual from=250u to=350u
-let ripple_mv_pp = 1e3 * (residual_top - residual_bottom)
-print ripple_mv_pp
+let const.ripple_mv_pp = 1e3 * (residual_top - residual_bottom)
+
+* Print the figures only when every run started inside the rails
+setplot const
+if plausible
+  print offset_sq_mv2
+  print ripple_mv_pp
+else
+  echo the operating point lies outside the rails, so no figure is printed
+end
 .endc
 "}

@@ -31,13 +31,13 @@ C {lab_pin.sym} -500 430 0 1 {name=l17 lab=0}
 C {isource.sym} -300 400 0 0 {name=Ibias value=5u}
 C {lab_pin.sym} -300 370 0 1 {name=l18 lab=vdd}
 C {lab_pin.sym} -300 430 0 1 {name=l19 lab=ibias}
-C {vsource.sym} -100 400 0 0 {name=Vclk value="pulse(0 \{vdd\} 0.2u 1n 1n 24.999u 50u)" savecurrent=false}
+C {vsource.sym} -100 400 0 0 {name=Vclk value="pulse(0 \{vdd\} 0.1u 1n 1n 24.999u 50u)" savecurrent=false}
 C {lab_pin.sym} -100 370 0 1 {name=l20 lab=clk}
 C {lab_pin.sym} -100 430 0 1 {name=l21 lab=0}
 C {capa.sym} 100 400 0 0 {name=Cdet value=5p}
 C {lab_pin.sym} 100 370 0 1 {name=l22 lab=in}
 C {lab_pin.sym} 100 430 0 1 {name=l23 lab=0}
-C {isource.sym} 300 400 0 0 {name=Iin value="dc 0 ac 1 pulse(0 10u 0.5u 0.1n 0.1n 0.9n 1)"}
+C {isource.sym} 300 400 0 0 {name=Iin value="dc 0 ac 1 pulse(0 10u 0.25u 0.1n 0.1n 0.9n 1)"}
 C {lab_pin.sym} 300 370 0 1 {name=l24 lab=in}
 C {lab_pin.sym} 300 430 0 1 {name=l25 lab=0}
 C {res.sym} -700 700 0 0 {name=Rnoise_rf value="'\{feedback_resistor_segments\}*sw_sky130_fd_pr__res_xhigh_po_rs*(\{feedback_resistor_length\}-0.0592)/((\{feedback_resistor_width\}-0.056+2*sw_polycd)-0.0672*max(0.69-\{feedback_resistor_width\},0))'"}
@@ -96,11 +96,12 @@ C {lab_pin.sym} 300 1270 0 1 {name=l60 lab=blr}
 C {lab_pin.sym} 300 1330 0 1 {name=l61 lab=blrf}
 C {code_shown.sym} 400 -560 0 0 {name=control only_toplevel=true value="* Equivalent noise charge of the channel at 5, 0 and 10 pF
 
-* Start the operating point from the port levels and go straight to gmin stepping, because
-* the first Newton steps otherwise throw a res_xhigh_po body expression out of range in some
-* mismatch samples, and ngspice reports that as an error.
-.options noopiter
-.nodeset v(in)=0.59 v(pre)=0.59 v(pz)=1.097 v(sum)=1.105 v(out)=1.1 v(blr)=1.232 v(blrf)=1.232 v(blrb)=1.219 v(ibias)=0.672
+* Start the operating point from the port levels and go straight to gmin stepping, and tie
+* every node to ground through 1e15 ohm. Without these the Newton steps throw a res_xhigh_po
+* body expression out of range in some mismatch samples, which ngspice reports as an error.
+* The shunts move the baseline by about 1 uV.
+.options noopiter rshunt=1e15
+.nodeset v(in)=0.575 v(pre)=0.575 v(pz)=1.1 v(sum)=1.109 v(out)=1.1 v(blr)=1.261 v(blrf)=1.261 v(blrb)=1.246 v(ibias)=0.664
 
 .control
 set num_threads=1
@@ -109,20 +110,35 @@ set num_threads=1
 * capacitor yet, because its BLR is one transconductor half without auto-zero, so that term is
 * zero here.
 
-* Hold the gain and the ENC at each detector capacitance
+* Hold the gain, the ENC at each detector capacitance and whether every run starts inside the rails
+let plausible = 1
 let gain = 0
 let encs = vector(3)
 let point = 0
+let enc_e = 0
+let enc_0pf_e = 0
+let enc_10pf_e = 0
+let enc_slope_e_pf = 0
 
 * Run 5 pF first, the specification's, then 0 and 10 pF
 foreach capacitance 5p 0 10p
   alter cdet $capacitance
 
   * Measure the gain per electron of a 10 fC pulse as in the pulse bench
-  tran 0.1n 0.9u 0 2n
+  tran 0.1n 0.65u 0 2n
+
+  * Allow 10 mV at out, which the BLR alone holds here
+  * Check that the run starts inside the rails with out at vref
+  let rail = v(vdd)[0]
+  let inside = abs(v(out)[0] - v(vref)[0]) lt 10m
+  foreach port in pre pz sum blr blrb blrf
+    let inside = inside and (v($port)[0] gt 0) and (v($port)[0] lt rail)
+  end
+  let const.plausible = const.plausible and inside
+
   let drop = v(vref) - v(out)
-  meas tran baseline avg drop from=0.3u to=0.5u
-  meas tran top max drop from=0.5u to=0.9u
+  meas tran baseline avg drop from=0.15u to=0.25u
+  meas tran top max drop from=0.25u to=0.65u
   let const.gain = (top - baseline) / (10f / 1.602176634e-19)
 
   * Integrate the output noise from 100 Hz to 1 GHz
@@ -131,15 +147,22 @@ foreach capacitance 5p 0 10p
   let const.point = const.point + 1
 end
 
-* Print enc_e at 5 pF only, the others under their own names
+* Name enc_e at 5 pF only, the others under their own names
 setplot const
 let enc_e = encs[0]
 let enc_0pf_e = encs[1]
 let enc_10pf_e = encs[2]
 let enc_slope_e_pf = (enc_10pf_e - enc_0pf_e) / 10
-print enc_e
-print enc_0pf_e
-print enc_10pf_e
-print enc_slope_e_pf
+
+* Print the figures only when every run started inside the rails
+setplot const
+if plausible
+  print enc_e
+  print enc_0pf_e
+  print enc_10pf_e
+  print enc_slope_e_pf
+else
+  echo the operating point lies outside the rails, so no figure is printed
+end
 .endc
 "}

@@ -29,51 +29,84 @@ C {lab_pin.sym} -500 430 0 1 {name=l17 lab=0}
 C {isource.sym} -300 400 0 0 {name=Ibias value=5u}
 C {lab_pin.sym} -300 370 0 1 {name=l18 lab=vdd}
 C {lab_pin.sym} -300 430 0 1 {name=l19 lab=ibias}
-C {vsource.sym} -100 400 0 0 {name=Vclk value="pulse(0 \{vdd\} 0.2u 1n 1n 24.999u 50u)" savecurrent=false}
+C {vsource.sym} -100 400 0 0 {name=Vclk value="pulse(0 \{vdd\} 0.1u 1n 1n 24.999u 50u)" savecurrent=false}
 C {lab_pin.sym} -100 370 0 1 {name=l20 lab=clk}
 C {lab_pin.sym} -100 430 0 1 {name=l21 lab=0}
 C {capa.sym} 100 400 0 0 {name=Cdet value=5p}
 C {lab_pin.sym} 100 370 0 1 {name=l22 lab=in}
 C {lab_pin.sym} 100 430 0 1 {name=l23 lab=0}
-C {isource.sym} -700 700 0 0 {name=Iin value="pulse(0 10u 0.5u 0.1n 0.1n 0.9n 1)"}
+C {isource.sym} -700 700 0 0 {name=Iin value="pulse(0 10u 0.25u 0.1n 0.1n 0.9n 1)"}
 C {lab_pin.sym} -700 670 0 1 {name=l24 lab=in}
 C {lab_pin.sym} -700 730 0 1 {name=l25 lab=0}
-C {bsource.sym} -500 700 0 0 {name=Bservo VAR=I FUNC="'time > 0 ? 0 : 10u*tanh(100*(v(out)-v(vref)))'"}
+C {bsource.sym} -500 700 0 0 {name=Bservo VAR=I FUNC="'time <= 0 ? servo_limit*tanh((v(out)-v(vref))*1m/servo_limit) : 0'"}
 C {lab_pin.sym} -500 670 0 1 {name=l26 lab=0}
 C {lab_pin.sym} -500 730 0 1 {name=l27 lab=blr}
 C {code_shown.sym} 400 -560 0 0 {name=control only_toplevel=true value="* Charge gain, peaking time and supply power of the channel
 
-* Start the operating point from the port levels and go straight to gmin stepping, because
-* the first Newton steps otherwise throw a res_xhigh_po body expression out of range in some
-* mismatch samples, and ngspice reports that as an error.
-.options noopiter
-.nodeset v(in)=0.59 v(pre)=0.59 v(pz)=1.097 v(sum)=1.105 v(out)=1.1 v(blr)=1.232 v(blrf)=1.232 v(blrb)=1.219 v(ibias)=0.672
+* Start the operating point from the port levels and go straight to gmin stepping, and tie
+* every node to ground through 1e15 ohm. Without these the Newton steps throw a res_xhigh_po
+* body expression out of range in some mismatch samples, which ngspice reports as an error.
+* The shunts move the baseline by about 1 uV.
+.options noopiter rshunt=1e15
+.nodeset v(in)=0.575 v(pre)=0.575 v(pz)=1.1 v(sum)=1.109 v(out)=1.1 v(blr)=1.261 v(blrf)=1.261 v(blrb)=1.246 v(ibias)=0.664
+
+* Bound the servo current, 1 mS about vref
+.param servo_limit=1u
 
 .control
 set num_threads=1
 
-* Run the 10 fC pulse, 0.3 us after a clock edge
-tran 0.1n 0.9u 0 2n
+* Hold the figures and whether every run starts inside the rails
+let plausible = 1
+let gain_mv_fc = 0
+let peaking_ns = 0
+let power_uw = 0
+
+* Run the 10 fC pulse, 0.15 us after a clock edge
+tran 0.1n 0.65u 0 2n
+
+* Check that the run starts inside the rails with out at vref
+let rail = v(vdd)[0]
+let inside = abs(v(out)[0] - v(vref)[0]) lt 1m
+foreach port in pre pz sum blr blrb blrf
+  let inside = inside and (v($port)[0] gt 0) and (v($port)[0] lt rail)
+end
+let const.plausible = const.plausible and inside
 
 * Measure the drop of out below vref, because meas keeps only seven digits of what it prints
 let drop = v(vref) - v(out)
-meas tran baseline avg drop from=0.3u to=0.5u
-meas tran top max drop from=0.5u to=0.9u
-meas tran top_time max_at drop from=0.5u to=0.9u
+meas tran baseline avg drop from=0.15u to=0.25u
+meas tran top max drop from=0.25u to=0.65u
+meas tran top_time max_at drop from=0.25u to=0.65u
 
 * Scale to mV per fC and to ns after the charge's centre
-let gain_mv_fc = 1e3 * (top - baseline) / 10
-let peaking_ns = 1e9 * (top_time - 0.5005u)
-print gain_mv_fc
-print peaking_ns
+let const.gain_mv_fc = 1e3 * (top - baseline) / 10
+let const.peaking_ns = 1e9 * (top_time - 0.25055u)
 
 * Run one whole clock period from an edge
-tran 0.1u 50.2u 0 0.2u
+tran 0.1u 50.1u 0 0.2u
+
+* Check that the run starts inside the rails with out at vref
+let rail = v(vdd)[0]
+let inside = abs(v(out)[0] - v(vref)[0]) lt 1m
+foreach port in pre pz sum blr blrb blrf
+  let inside = inside and (v($port)[0] gt 0) and (v($port)[0] lt rail)
+end
+let const.plausible = const.plausible and inside
 
 * Average the power of Vdd, which also feeds Ibias, so ibias*vdd is in it
 let supply = -v(vdd) * i(vdd)
-meas tran supply_mean avg supply from=0.2u to=50.2u
-let power_uw = 1e6 * supply_mean
-print power_uw
+meas tran supply_mean avg supply from=0.1u to=50.1u
+let const.power_uw = 1e6 * supply_mean
+
+* Print the figures only when every run started inside the rails
+setplot const
+if plausible
+  print gain_mv_fc
+  print peaking_ns
+  print power_uw
+else
+  echo the operating point lies outside the rails, so no figure is printed
+end
 .endc
 "}

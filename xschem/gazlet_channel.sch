@@ -70,18 +70,18 @@ C {sky130_fd_pr/res_xhigh_po.sym} 440 1100 0 0 {name=polezero_resistor[1:7] W=\{
 C {lab_pin.sym} 440 1130 0 1 {name=l38 lab=pre,rpz[1:6]}
 C {lab_pin.sym} 440 1070 0 1 {name=l39 lab=rpz[1:6],pz}
 C {lab_pin.sym} 420 1100 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 1100 0 0 {name=coupling_capacitor[1:12] W=\{capacitor_side\} L=\{capacitor_side\} MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 1100 0 0 {name=coupling_capacitor[1:14] W=\{capacitor_side\} L=\{capacitor_side\} MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 640 1070 0 1 {name=l41 lab=pre}
 C {lab_pin.sym} 640 1130 0 1 {name=l42 lab=pz}
 C {sky130_fd_pr/res_xhigh_po.sym} 840 1100 0 0 {name=input_resistor[1:2] W=\{shaper_resistor_width\} L=\{shaper_resistor_length\} mult=1 model=res_xhigh_po spiceprefix=X}
 C {lab_pin.sym} 840 1130 0 1 {name=l43 lab=pz,rc[1:1]}
 C {lab_pin.sym} 840 1070 0 1 {name=l44 lab=rc[1:1],sum}
 C {lab_pin.sym} 820 1100 0 0 {name=l45 lab=vss}
-C {sky130_fd_pr/res_xhigh_po.sym} 1040 1100 0 0 {name=shaper_feedback[1:8] W=\{shaper_resistor_width\} L=\{shaper_resistor_length\} mult=1 model=res_xhigh_po spiceprefix=X}
-C {lab_pin.sym} 1040 1130 0 1 {name=l46 lab=sum,rs[1:7]}
-C {lab_pin.sym} 1040 1070 0 1 {name=l47 lab=rs[1:7],out}
+C {sky130_fd_pr/res_xhigh_po.sym} 1040 1100 0 0 {name=shaper_feedback[1:7] W=\{shaper_resistor_width\} L=\{shaper_resistor_length\} mult=1 model=res_xhigh_po spiceprefix=X}
+C {lab_pin.sym} 1040 1130 0 1 {name=l46 lab=sum,rs[1:6]}
+C {lab_pin.sym} 1040 1070 0 1 {name=l47 lab=rs[1:6],out}
 C {lab_pin.sym} 1020 1100 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 1100 0 0 {name=shaper_capacitor[1:3] W=\{capacitor_side\} L=\{capacitor_side\} MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 1100 0 0 {name=shaper_capacitor[1:4] W=\{capacitor_side\} L=\{capacitor_side\} MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1240 1070 0 1 {name=l49 lab=out}
 C {lab_pin.sym} 1240 1130 0 1 {name=l50 lab=sum}
 T {Baseline restorer: hold capacitor, low-pass, return resistor} 0 1300 0 0 0.3 0.3 {}
@@ -95,8 +95,8 @@ C {lab_pin.sym} 220 1400 0 0 {name=l55 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 440 1400 0 0 {name=lowpass_capacitor[1:40] W=\{capacitor_side\} L=\{capacitor_side\} MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 440 1370 0 1 {name=l56 lab=blrf}
 C {lab_pin.sym} 440 1430 0 1 {name=l57 lab=vss}
-C {sky130_fd_pr/res_xhigh_po.sym} 640 1400 0 0 {name=restorer_resistor[1:26] W=\{shaper_resistor_width\} L=\{shaper_resistor_length\} mult=1 model=res_xhigh_po spiceprefix=X}
-C {lab_pin.sym} 640 1430 0 1 {name=l58 lab=blrb,rb[1:25]}
-C {lab_pin.sym} 640 1370 0 1 {name=l59 lab=rb[1:25],sum}
+C {sky130_fd_pr/res_xhigh_po.sym} 640 1400 0 0 {name=restorer_resistor[1:23] W=\{shaper_resistor_width\} L=\{shaper_resistor_length\} mult=1 model=res_xhigh_po spiceprefix=X}
+C {lab_pin.sym} 640 1430 0 1 {name=l58 lab=blrb,rb[1:22]}
+C {lab_pin.sym} 640 1370 0 1 {name=l59 lab=rb[1:22],sum}
 C {lab_pin.sym} 620 1400 0 0 {name=l60 lab=vss}
 T {clk is reserved for the auto-zeroed transconductor and connects to nothing yet.} 0 1520 0 0 0.25 0.25 {}

@@ -34,7 +34,7 @@ C {lab_pin.sym} 420 360 0 0 {name=l14 lab=vcpl}
 C {lab_pin.sym} 460 330 0 1 {name=l15 lab=d2}
 C {lab_pin.sym} 460 360 0 1 {name=l16 lab=vdd}
 T {Booster: senses d1 and drives the cascode gate gcn, which holds d1 and raises the output resistance at pre} -40 480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 40 600 0 0 {name=booster[1:8] W=\{booster_width\} L=\{booster_length\} nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 40 600 0 0 {name=booster[1:16] W=\{booster_width\} L=\{booster_length\} nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 60 570 0 1 {name=l17 lab=gcn}
 C {lab_pin.sym} 20 600 0 0 {name=l18 lab=d1}
 C {lab_pin.sym} 60 630 0 1 {name=l19 lab=vss}

@@ -10,6 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from gazlet.benches import models, noise
+from gazlet.schematics import logical_lines
 from gazlet.sizing import chain as model
 from gazlet.sizing import tables
 
@@ -26,6 +27,7 @@ PORTS = ("in", "out", "vref", "ibias", "clk", "vdd", "vss", "pre", "pz", "sum", 
 
 # Kit devices
 NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 RESISTOR = noise.MODEL
 
@@ -40,6 +42,9 @@ PULSE_WIDTH = 1e-9
 # Benches' starting port levels
 BENCH_LEVELS = {"in": 0.59, "pre": 0.59, "pz": 1.097, "sum": 1.105, "out": 1.1, "blr": 1.232, "blrf": 1.232,
                 "blrb": 1.219, "ibias": 0.672}
+
+# Start options of the checks' operating points
+START_OPTIONS = ".options noopiter"
 
 # Ports held between the rails, V
 LEVELED = ("in", "out", "pre", "pz", "sum", "blr", "blrb", "blrf")
@@ -100,7 +105,7 @@ def positive(value, name):
     return result
 
 
-def relative(name, measured, expected, tolerance, unit, scale=1.0, digits=3):
+def relative(name, measured, expected, tolerance, unit, scale=1.0, digits=4):
     """Return the Verdict of a measured value against an expected one within a relative tolerance.
 
     Values are printed times scale in unit. The line gives the deviation in % and the tolerance.
@@ -217,17 +222,6 @@ class Device:
     def probe(self, parameter, top="x1"):
         """Return the ngspice name of an operating-point parameter of this device."""
         return f"@m.{top}.{'.'.join(self.path)}.m{self.model}[{parameter}]"
-
-
-def logical_lines(text):
-    """Join continuation lines onto the line they continue."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def instance_fields(line):
@@ -425,18 +419,21 @@ def header(corner, title, seed=None):
     return [f".option seed={int(seed)}" if line.startswith(".option seed=") else line for line in lines]
 
 
-def start(levels=None):
-    """Return the lines that start the operating point from port levels, the benches' unless given.
+def start(levels=None, options=START_OPTIONS):
+    """Return the lines that start the operating point from port levels, BENCH_LEVELS unless given.
 
     Without them ngspice's first Newton steps at tt settled on sum at -297 V and blrb at 3.6 V,
-    a point that no device can hold, so every deck starts as the signoff benches do: from the
-    port levels and straight into gmin stepping.
+    a point that no device can hold, so every deck starts from the port levels and goes
+    straight into gmin stepping. These levels and options held every check at the three
+    corners. The signoff benches now start from other levels with rshunt=1e15, and with those
+    the ss_hot operating point of the start-up and loop-gain checks settled outside the rails,
+    so only the extrapolation check, which copies the baseline bench, takes the benches' start.
     """
     levels = BENCH_LEVELS if levels is None else levels
-    return [".options noopiter", ".nodeset " + " ".join(f"v({net})={value:.6g}" for net, value in levels.items())]
+    return [options, ".nodeset " + " ".join(f"v({net})={value:.6g}" for net, value in levels.items())]
 
 
-def frame(cdet=CDET, clock=True, stimulus=None, levels=None):
+def frame(cdet=CDET, clock=True, stimulus=None, levels=None, options=START_OPTIONS):
     """Return the bench sources, the channel instance and the start of its operating point.
 
     The sources drive the channel as the signoff benches do. With clock, clk gets the 20 kHz
@@ -446,7 +443,7 @@ def frame(cdet=CDET, clock=True, stimulus=None, levels=None):
     """
     period = 1 / CLOCK
     clocked = f"pulse(0 {{vdd}} 0 1n 1n {period / 2 - 1e-9:.6g} {period:.6g})" if clock else "0"
-    return [*start(levels),
+    return [*start(levels, options),
             "* Supplies, reference, bias and clock",
             "Vdd vdd 0 {vdd}",
             "Vss vss 0 0",
@@ -498,14 +495,18 @@ def total(name, devices, parameter):
     return commands + [f"print {name}"]
 
 
-def run(folder, name, lines, netlist):
-    """Write the included netlist copy and a deck into a run folder, run ngspice there; return its output."""
+def run(folder, name, lines, netlist=None):
+    """Write a deck into a run folder, run ngspice there and return its output.
+
+    With a netlist, its copy goes into the folder too and the deck includes it after the title.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{CELL}.spice").write_text(netlist.text)
-    text = "\n".join([lines[0], f".include {CELL}.spice", *lines[1:]]) + "\n"
+    if netlist is not None:
+        (folder / f"{CELL}.spice").write_text(netlist.text)
+        lines = [lines[0], f".include {CELL}.spice", *lines[1:]]
     try:
-        return models.run(folder, name, text)
+        return models.run(folder, name, "\n".join(lines) + "\n")
     except RuntimeError as error:
         raise SimulationError(str(error)) from None
     except OSError as error:
@@ -614,13 +615,7 @@ def passives_deck(corner, sizes):
 
 def measure_passives(corner, sizes, folder):
     """Run the passives deck of a corner in a folder and return its Passives."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    text = "\n".join(passives_deck(corner, sizes)) + "\n"
-    try:
-        output = models.run(folder, "passives", text)
-    except RuntimeError as error:
-        raise SimulationError(str(error)) from None
+    output = run(folder, "passives", passives_deck(corner, sizes))
     unit = positive(figure(output, "unit_c"), "MiM unit capacitance")
     resistance = {kind: positive(figure(output, f"r_{kind}"), f"{kind} segment resistance") for kind in KINDS}
     body = {kind: positive(figure(output, f"body_{kind}"), f"{kind} body capacitance") for kind in KINDS}
@@ -656,6 +651,215 @@ def chain(sizes, passives):
     segments = count(sizes, "feedback_resistor_segments")
     ladder = model.ladder(values["rf"], segments * passives.body["feedback"], segments)
     return Chain(capacitances["cf"], capacitances["cc"], capacitances["cs"], tau, resistors, ladder)
+
+
+# Amplifier models
+
+# Operating-point parameters of each model transistor: current, small signal, bias and capacitances
+SMALL_SIGNAL = ("gm", "gmbs", "gds")
+BIAS = ("vgs", "vds", "vbs")
+CAPACITANCES = tuple(f"c{row}{column}" for row in model.TERMINALS for column in model.TERMINALS)
+OVERLAPS = ("cgso", "cgdo", "cgbo")
+JUNCTIONS = ("capbd", "capbs")
+OPERATING = ("id", *SMALL_SIGNAL, *BIAS, *CAPACITANCES, *OVERLAPS, *JUNCTIONS)
+
+# Nets that the amplifier models hold at AC ground
+GROUNDS = ("0", "vdd", "vss", "vref")
+
+# Amplifier roles, as the chain model names them
+ROLES = ("preamplifier", "shaper")
+
+
+@dataclass(frozen=True)
+class Group:
+    """Equal devices in parallel inside one amplifier: same model, nodes and size."""
+    name: str
+    devices: tuple
+
+    @property
+    def first(self):
+        return self.devices[0]
+
+    @property
+    def count(self):
+        return len(self.devices)
+
+
+@dataclass(frozen=True)
+class Block:
+    """One amplifier of the channel: its transistor groups, its MiM groups and the nets it models.
+
+    nodes holds the nets that the model keeps as nodes: the drains, sources and MiM ends of the
+    block that are not rails or `vref`. Any other net that a gate reaches is a bias line, held
+    at AC ground.
+    """
+    role: str
+    groups: tuple
+    capacitors: tuple
+    nodes: frozenset
+
+    def net(self, name):
+        """Return the model node of a net: a chain node by name, an inner node, or None for AC ground."""
+        if name in model.CHAIN_NODES:
+            return name
+        if name in GROUNDS or name not in self.nodes:
+            return None
+        return name
+
+    def input_group(self):
+        """Return the group whose gate is on `in`, or None."""
+        return next((group for group in self.groups if group.first.nodes[1] == "in"), None)
+
+
+def stem(device):
+    """Return a device's instance name without its vector index and leading x."""
+    name = re.sub(r"_\d+_$", "", device.path[-1])
+    return name[1:] if name.startswith("x") else name
+
+
+def grouped(devices, source):
+    """Return the Groups of equal devices in parallel, in netlist order, named by their instance.
+
+    Devices of one name on other nodes or of another size raise InputError, as such a group would
+    not be parallel.
+    """
+    groups = {}
+    for device in devices:
+        key = (device.model, device.nodes, device.parameters.get("w"), device.parameters.get("l"))
+        groups.setdefault(key, []).append(device)
+    names = {}
+    for key, members in groups.items():
+        name = stem(members[0])
+        if name in names:
+            raise InputError(f"{source}: devices named {name} sit on other nodes or have another size")
+        names[name] = Group(name, tuple(members))
+    return tuple(names.values())
+
+
+def blocks(netlist):
+    """Return the preamplifier and shaper Blocks of the channel, found from the ports.
+
+    The preamplifier is the subcircuit instance that holds the nfets with their gate on `in`, the
+    shaper the one that holds the transistor with its gate on `sum`. Every kit transistor and MiM
+    unit below each of them belongs to its model.
+    """
+    anchors = {"preamplifier": netlist.input_fingers(),
+               "shaper": [device for device in netlist.devices
+                          if device.model in (NFET, PFET) and device.nodes[1] == "sum"]}
+    found = []
+    for role in ROLES:
+        prefixes = {device.path[:-1] for device in anchors[role]}
+        if len(prefixes) != 1 or not next(iter(prefixes)):
+            where = "no" if not prefixes else "no single"
+            raise InputError(f"{netlist.source}: {where} subcircuit instance holds the {role}'s input transistors")
+        prefix = next(iter(prefixes))
+        inside = [device for device in netlist.devices if device.path[:len(prefix)] == prefix]
+        transistors = grouped([device for device in inside if device.model in (NFET, PFET)], netlist.source)
+        capacitors = grouped([device for device in inside if device.model == MIM], netlist.source)
+        unknown = [".".join(device.path) for device in inside if device.model not in (NFET, PFET, MIM)]
+        if unknown:
+            raise InputError(f"{netlist.source}: the {role} model cannot take {', '.join(unknown)}")
+        nets = {net for group in transistors for net in (group.first.nodes[0], group.first.nodes[2])}
+        nets |= {net for group in capacitors for net in group.first.nodes[:2]}
+        found.append(Block(role, transistors, capacitors, frozenset(nets - set(GROUNDS))))
+    return found
+
+
+def operating_commands(blocks_found):
+    """Return the commands that print the operating point of the first device of every group."""
+    return [f"print {' '.join(group.first.probe(name) for name in OPERATING)}"
+            for block in blocks_found for group in block.groups]
+
+
+def operating_points(output, blocks_found):
+    """Return {group name: {parameter: value}} of the first device of every group, as ngspice printed them."""
+    return {group.name: {name: figure(output, group.first.probe(name)) for name in OPERATING}
+            for block in blocks_found for group in block.groups}
+
+
+def transistor(point, count, noise=None):
+    """Return the chain model Transistor of count devices at one operating point, with noise figures if given."""
+    capacitance = tuple(tuple(point[f"c{row}{column}"] for column in model.TERMINALS) for row in model.TERMINALS)
+    figures = {"white": noise["white"], "flicker": noise["flicker"], "slope": noise["slope"]} if noise else {}
+    single = model.Transistor(point["gm"], point["gmbs"], point["gds"], capacitance,
+                              tuple(point[name] for name in OVERLAPS), tuple(point[name] for name in JUNCTIONS),
+                              **figures)
+    return single.scaled(count)
+
+
+def noise_devices(blocks_found, points):
+    """Return the lone devices of the noise deck: every group but the input device, at its bias point."""
+    devices = {}
+    for block in blocks_found:
+        for group in block.groups:
+            if group is block.input_group():
+                continue
+            words = " ".join(f"{key}={value}" for key, value in group.first.parameters.items())
+            point = points[group.name]
+            devices[group.name] = (group.first.model, words, *(point[name] for name in BIAS))
+    return devices
+
+
+def measure_noise(corner, blocks_found, points, folder):
+    """Run the lone devices of every group at their bias points; return {group name: noise figures}.
+
+    The figures are those of one device, split into white and 1/f as the gm/ID tables split them.
+    The tables stop at L = 1 um and the channel's loads and sinks are longer, so each device is
+    run at its own size and bias instead of looked up.
+    """
+    devices = noise_devices(blocks_found, points)
+    try:
+        text = tables.bias_deck(corner, devices)
+    except (RuntimeError, KeyError, ValueError) as error:
+        raise InputError(f"no kit models for corner {corner.get('name')}: {error}") from None
+    output = run(folder, "devices", text.splitlines())
+    try:
+        figures = tables.bias_figures(output, devices, kelvin(corner))
+    except RuntimeError as error:
+        raise SimulationError(str(error)) from None
+    except tables.TableError as error:
+        raise SimulationError(f"lone device noise run: {error}") from None
+    for name, values in figures.items():
+        reported = abs(points[name]["id"])
+        if not math.isclose(values["current"], reported, rel_tol=0.05):
+            raise SimulationError(f"{name} draws {values['current']:.4g} A alone against {reported:.4g} A in the "
+                                  "channel, so its bias point was not copied")
+    return figures
+
+
+def input_gm(amplifiers_found):
+    """Return the gm of the preamplifier model's input device."""
+    return next(placement.device.gm for placement in amplifiers_found["preamplifier"].devices
+                if placement.term == model.INPUT)
+
+
+def amplifiers(blocks_found, points, unit, side, noise=None):
+    """Return {role: chain Amplifier} from the operating points, with each group's noise where given.
+
+    unit is the capacitance of one MiM unit of side by side um, the only MiM size the models take.
+    The input device's group takes the chain model's INPUT term, and every other group its name.
+    """
+    found = {}
+    for block in blocks_found:
+        placements = []
+        for group in block.groups:
+            nodes = tuple(block.net(net) for net in group.first.nodes)
+            term = model.INPUT if group is block.input_group() else group.name
+            figures = None if noise is None or term == model.INPUT else noise[group.name]
+            try:
+                device = transistor(points[group.name], group.count, figures)
+            except ValueError as error:
+                raise SimulationError(f"{group.name}: unusable operating point ({error})") from None
+            placements.append(model.Placement(term, device, nodes))
+        capacitors = []
+        for group in block.capacitors:
+            width, length = group.first.value("w"), group.first.value("l")
+            if not (math.isclose(width, side) and math.isclose(length, side)):
+                raise InputError(f"{group.name} has {width:g} by {length:g} um units, not the {side:g} um unit")
+            first, second = (block.net(net) for net in group.first.nodes[:2])
+            capacitors.append((first, second, unit * group.count))
+        found[block.role] = model.Amplifier(tuple(placements), tuple(capacitors))
+    return found
 
 
 # Command line

@@ -4,6 +4,8 @@ import math
 import re
 import sys
 
+import numpy as np
+
 from gazlet.benches import noise
 from gazlet.checks import channel
 from gazlet.checks.gain import DELAY, MAX_STEP, STEP, STOP
@@ -20,15 +22,18 @@ NETWORK_TOLERANCE = 0.10
 SWEEP = (20, 100.0, 1e9)
 NETWORK_SWEEP = (20, 1.0, 1e12)
 
+# Formula's grid over the channel sweep, 50 points a decade
+BAND = np.logspace(math.log10(SWEEP[1]), math.log10(SWEEP[2]), round(50 * math.log10(SWEEP[2] / SWEEP[1])) + 1)
+
 # Ideal shaper gain
 SHAPER_GAIN = 1e6
 
 # Formula resistors
 ROLES = ("rf", "rpz", "rc", "rs", "rb")
 
-# Budget terms and headings
-BUDGET = (("device_white", "input white"), ("device_flicker", "input 1/f"), ("rf", "Rf"), ("rpz", "Rpz"),
-          ("rc", "Rc"), ("rs", "Rs"), ("rb", "Rb"))
+# Budget terms and headings: the input device first, the resistors last
+INPUT_TERMS = (("device_white", "input white"), ("device_flicker", "input 1/f"))
+RESISTOR_TERMS = (("rf", "Rf"), ("rpz", "Rpz"), ("rc", "Rc"), ("rs", "Rs"), ("rb", "Rb"))
 
 # Integrated generator noise
 GENERATOR = re.compile(r"^(onoise_total\S*) = (\S+)\s*$", re.M)
@@ -55,8 +60,11 @@ def body_sources(netlist):
     return lines
 
 
-def deck(corner, netlist):
-    """Return the lines of the channel run: operating point, .noise at out, then the 10 fC pulse."""
+def deck(corner, netlist, blocks=()):
+    """Return the lines of the channel run: operating point, .noise at out, then the 10 fC pulse.
+
+    The operating point of the first device of each amplifier group is printed too.
+    """
     fingers = netlist.input_fingers()
     per_decade, start, stop = SWEEP
     lines = [*channel.header(corner, "ENC check: noise and pulse at 5 pF"),
@@ -67,6 +75,7 @@ def deck(corner, netlist):
                 *channel.total("gm_input", fingers, "gm"),
                 *channel.total("cgg_input", fingers, "cgg"),
                 *channel.total("id_input", fingers, "id"),
+                *channel.operating_commands(blocks),
                 f"noise v(out) iin dec {per_decade} {start:g} {stop:g} 1",
                 "setplot noise2",
                 "print all",
@@ -88,13 +97,14 @@ def generators(output):
     return found
 
 
-def split(found, netlist):
+def split(found, netlist, blocks=()):
     """Return the measured output noise in V rms by budget line, with the rest of the channel as 'other'.
 
     The input device's 1/f part is the sum of its fingers' 1/f generators and its white part the
-    rest of their noise. A resistor is its lumped body source and the heads of its segments.
+    rest of their noise. Every other group of the amplifier blocks is the sum of its devices'
+    generators. A resistor is its lumped body source and the heads of its segments.
     """
-    powers = {term: 0.0 for term, _ in BUDGET}
+    powers = {term: 0.0 for term, _ in headings(blocks)}
     for finger in netlist.input_fingers():
         base = f"onoise_total.m.x1.{'.'.join(finger.path)}.m{finger.model}"
         if base not in found:
@@ -102,6 +112,15 @@ def split(found, netlist):
         flicker = found.get(f"{base}.1overf", 0.0)
         powers["device_flicker"] += flicker ** 2
         powers["device_white"] += max(found[base] ** 2 - flicker ** 2, 0.0)
+    for block in blocks:
+        for group in block.groups:
+            if group is block.input_group():
+                continue
+            for device in group.devices:
+                name = f"onoise_total.m.x1.{'.'.join(device.path)}.m{device.model}"
+                if name not in found:
+                    raise channel.SimulationError(f"ngspice printed no {name}")
+                powers[group.name] += found[name] ** 2
     for role, (_, _, segments) in netlist.resistors().items():
         if role not in powers:
             continue
@@ -176,22 +195,51 @@ def compare_network(measured, expected, tolerance=NETWORK_TOLERANCE, corner="tt"
     return channel.relative(f"resistor terms at {corner}", measured, expected, tolerance, "uV", scale=1e6)
 
 
-def budget(label, terms, total, other=None):
+def headings(blocks=()):
+    """Return the budget terms and their headings: the input device, each other amplifier group, the resistors."""
+    groups = tuple((group.name, group.name.replace("_", " ")) for block in blocks for group in block.groups
+                   if group is not block.input_group())
+    return INPUT_TERMS + groups + RESISTOR_TERMS
+
+
+def budget(label, terms, total, other=None, blocks=()):
     """Return one budget line in electrons rms."""
-    cells = [f"{heading} {terms[term]:.0f}" for term, heading in BUDGET]
+    cells = [f"{heading} {terms[term]:.0f}" for term, heading in headings(blocks)]
     if other is not None:
         cells.append(f"other {other:.0f}")
     return f"{label}: " + ", ".join(cells) + f", total {total:.0f} e-"
 
 
-def measure(corner, netlist, sizes, folder):
+def by_block(terms, blocks):
+    """Return the terms in electrons rms summed in quadrature by block.
+
+    The blocks are the input device, the rest of each amplifier, the resistors and, where terms
+    holds it, the measured rest of the channel.
+    """
+    parts = {"input device": [term for term, _ in INPUT_TERMS]}
+    for block in blocks:
+        parts[f"{block.role} devices"] = [group.name for group in block.groups if group is not block.input_group()]
+    parts["resistors"] = [term for term, _ in RESISTOR_TERMS]
+    if "other" in terms:
+        parts["other"] = ["other"]
+    return {part: math.sqrt(sum(terms[term] ** 2 for term in names)) for part, names in parts.items()}
+
+
+def block_line(label, measured, expected):
+    """Return the line of the measured against the formula's terms by block, in electrons rms."""
+    cells = [f"{part} {value:.0f}/{expected[part]:.0f}" if part in expected else f"{part} {value:.0f}/-"
+             for part, value in measured.items()]
+    return f"{label}: " + ", ".join(cells) + " e-"
+
+
+def measure(corner, netlist, sizes, folder, blocks):
     """Run one corner and print its figures; return its verdicts."""
     name = corner["name"]
 
     # Run passives and channel
     passives, output = channel.parallel([
         lambda: channel.measure_passives(corner, sizes, folder / name / "passives"),
-        lambda: channel.run(folder / name / "noise", "noise", deck(corner, netlist), netlist)])
+        lambda: channel.run(folder / name / "noise", "noise", deck(corner, netlist, blocks), netlist)])
     chain = channel.chain(sizes, passives)
 
     # Read device and ENC
@@ -205,9 +253,10 @@ def measure(corner, netlist, sizes, folder):
     print(f"{name}: input device {current * 1e6:.1f} uA, gm {gm * 1e3:.3f} mS, Cgg {cgg * 1e15:.1f} fF; "
           f"noise at out {found['onoise_total'] * 1e6:.1f} uV rms, gain {peak / model.ELECTRON * 1e-12:.3f} mV/fC",
           flush=True)
-    parts = split(found, netlist)
-    print(budget(f"{name} measured, lumped body sources", {term: value / peak for term, value in parts.items()},
-                 measured, parts["other"] / peak), flush=True)
+    parts = split(found, netlist, blocks)
+    measured_terms = {term: value / peak for term, value in parts.items()}
+    print(budget(f"{name} measured, lumped body sources", measured_terms, measured, measured_terms["other"],
+                 blocks), flush=True)
 
     # Look up gamma and 1/f
     width = channel.size(sizes, "input_width") * channel.count(sizes, "input_fingers")
@@ -222,18 +271,37 @@ def measure(corner, netlist, sizes, folder):
           f"slope {figures['slope']:.3f}",
           flush=True)
 
-    # Work out the formula
+    # Run the other amplifier devices alone at their bias points
+    points = channel.operating_points(output, blocks)
+    noise = channel.measure_noise(corner, blocks, points, folder / name / "devices")
+    print(f"{name}: lone devices at their bias points, gamma and 1/f at 1 kHz: "
+          + ", ".join(f"{group} {values['gamma']:.2f} {math.sqrt(values['flicker']) * 1e12:.2f} pA/rtHz"
+                      for group, values in noise.items()), flush=True)
+    amplifiers = channel.amplifiers(blocks, points, passives.unit, channel.size(sizes, "capacitor_side"), noise)
+    model_gm = channel.input_gm(amplifiers)
+
+    # Work out the formula over the channel sweep
     temperature = channel.kelvin(corner)
-    arguments = (gm, cgg, figures["gamma"], flicker, temperature, channel.CDET, chain.cf, chain.tau, chain.resistors)
-    options = {"slope": figures["slope"], "rf_segments": chain.rf_segments, "single_stage": True}
-    expected, terms = model.enc(*arguments, **options)
-    print(budget(f"{name} formula, segmented Rf", terms, expected), flush=True)
-    powers = model.output_power(*arguments, **options)
-    formula_resistors = math.sqrt(sum(powers[role] for role in ROLES))
+    try:
+        expected, terms = model.enc(model_gm, 0.0, figures["gamma"], flicker, temperature, channel.CDET, chain.cf,
+                                    chain.tau, chain.resistors, slope=figures["slope"], rf_segments=chain.rf_segments,
+                                    frequencies=BAND, **amplifiers)
+        formula_peak = model.gain(model_gm, 0.0, channel.CDET, chain.cf, chain.tau, chain.resistors,
+                                  rf_segments=chain.rf_segments, **amplifiers)
+    except ValueError as error:
+        raise channel.InputError(f"the chain model refuses the amplifier models: {error}") from None
+    print(f"{name}: formula gain {formula_peak / model.ELECTRON * 1e-12:.3f} mV/fC with the amplifier models",
+          flush=True)
+    print(budget(f"{name} formula, amplifier models", terms, expected, blocks=blocks), flush=True)
+    print(block_line(f"{name} by block, measured/formula", {**by_block(measured_terms, blocks), "total": measured},
+                     {**by_block(terms, blocks), "total": expected}), flush=True)
 
     # Run the resistor network
+    arguments = (gm, cgg, figures["gamma"], flicker, temperature, channel.CDET, chain.cf, chain.tau, chain.resistors)
+    powers = model.output_power(*arguments, slope=figures["slope"], rf_segments=chain.rf_segments, single_stage=True)
+    formula_resistors = math.sqrt(sum(powers[role] for role in ROLES))
     text = network_deck(corner, gm, cgg, chain, passives, sizes)
-    network_output = channel.run(folder / name / "network", "network", text, netlist)
+    network_output = channel.run(folder / name / "network", "network", text)
     network = generators(network_output)
     by_role = network_split(network)
     measured_resistors = network["onoise_total"]
@@ -250,14 +318,16 @@ def check(argv):
     netlist = channel.read_netlist(options.netlist)
     sizes = channel.read_sizes()
     corners = channel.read_corners(names=options.corners)
+    blocks = channel.blocks(netlist)
     folder = options.runs / "enc"
     verdicts = []
     for corner in corners:
-        verdicts += measure(corner, netlist, sizes, folder)
+        verdicts += measure(corner, netlist, sizes, folder, blocks)
     return channel.report(verdicts)
 
 
 def main(argv=None):
+    """Run the check with command-line options and return its exit status."""
     return channel.main("enc", check, argv)
 
 

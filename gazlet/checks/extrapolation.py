@@ -17,8 +17,14 @@ RELEASE = 50e-6
 STEP = 1e-6
 WINDOWS = ((100e-6, 150e-6), (200e-6, 250e-6), (300e-6, 350e-6))
 
-# Servo of the baseline bench
-SERVO = "Bservo 0 blr I = 'time < 50u ? 10u*tanh(100*(v(out)-v(vref))) : 0'"
+# Servo of the baseline bench, 1 mS about vref and bound at 1 uA
+SERVO = "Bservo 0 blr I = 'time < 50u ? servo_limit*tanh((v(out)-v(vref))*1m/servo_limit) : 0'"
+SERVO_LIMIT = ".param servo_limit=1u"
+
+# Start of the baseline bench's operating point
+START_LEVELS = {"in": 0.575, "pre": 0.575, "pz": 1.1, "sum": 1.109, "out": 1.1, "blr": 1.261, "blrf": 1.261,
+                "blrb": 1.246, "ibias": 0.664}
+START_OPTIONS = ".options noopiter rshunt=1e15"
 
 # Bench's bend threshold
 BEND = 1e-3
@@ -39,9 +45,9 @@ def deck(corner, stop, clocked, seed=SEED):
     bench that lies inside the run, and over the last whole clock period.
     """
     lines = [*channel.header(corner, "extrapolation check: baseline of one mismatch sample", seed=seed),
-             *channel.frame(clock=clocked),
+             *channel.frame(clock=clocked, levels=START_LEVELS, options=START_OPTIONS),
              "* Servo of the baseline bench: holds out at vref through blr for one clock period",
-             SERVO]
+             SERVO, SERVO_LIMIT]
     commands = [f"tran {STEP:g} {stop:.9g} 0 {STEP:g}",
                 *channel.levels(first=True),
                 "let offset = v(out) - v(vref)",
@@ -141,6 +147,7 @@ def check(argv):
 
 
 def main(argv=None):
+    """Run the check with command-line options and return its exit status."""
     return channel.main("extrapolation", check, argv)
 
 

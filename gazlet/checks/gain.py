@@ -1,5 +1,6 @@
-"""Pulse gain against the loaded preamplifier"""
+"""Pulse gain against the amplifier models"""
 
+import math
 import sys
 
 from gazlet.checks import channel
@@ -20,8 +21,8 @@ MAX_STEP = 0.25e-9
 MV_PER_FC = 1e-12
 
 
-def deck(corner, netlist):
-    """Return the lines of the pulse run: the input device's operating point, then a 10 fC pulse."""
+def deck(corner, netlist, blocks):
+    """Return the lines of the pulse run: the amplifiers' operating point, then a 10 fC pulse."""
     fingers = netlist.input_fingers()
     lines = [*channel.header(corner, "gain check: 10 fC pulse at 5 pF"),
              *channel.frame(clock=netlist.clocked, stimulus=channel.charge_pulse(DELAY))]
@@ -30,6 +31,7 @@ def deck(corner, netlist):
                 *channel.total("gm_input", fingers, "gm"),
                 *channel.total("cgg_input", fingers, "cgg"),
                 *channel.total("id_input", fingers, "id"),
+                *channel.operating_commands(blocks),
                 f"tran {STEP:g} {STOP:g} 0 {MAX_STEP:g}",
                 f"meas tran base find v(out) at={BASELINE:g}",
                 f"meas tran low min v(out) from={DELAY:g} to={STOP:g}",
@@ -40,11 +42,20 @@ def deck(corner, netlist):
     return lines + channel.control(*commands)
 
 
-def formula(gm, cgg, chain, cdet=channel.CDET, single_stage=True):
-    """Return the chain model's pulse gain in mV/fC for the input device's gm and Cgg."""
-    per_electron = model.gain(gm, cgg, cdet, chain.cf, chain.tau, chain.resistors,
-                              rf_segments=chain.rf_segments, single_stage=single_stage)
-    return per_electron / model.ELECTRON * MV_PER_FC
+def formula(gm, cgg, chain, cdet=channel.CDET, single_stage=True, amplifiers=None):
+    """Return the chain model's pulse gain in mV/fC and its peaking time in ns.
+
+    Without amplifier models the preamplifier is the input device's gm and Cgg (single_stage) or
+    ideal, and the shaper is ideal. amplifiers, {role: Amplifier} of the operating point, replaces
+    both; its input device must have the given gm and brings its own gate capacitance.
+    """
+    if amplifiers is not None:
+        per_electron, moment = model.pulse(gm, 0.0, cdet, chain.cf, chain.tau, chain.resistors,
+                                           rf_segments=chain.rf_segments, **amplifiers)
+    else:
+        per_electron, moment = model.pulse(gm, cgg, cdet, chain.cf, chain.tau, chain.resistors,
+                                           rf_segments=chain.rf_segments, single_stage=single_stage)
+    return per_electron / model.ELECTRON * MV_PER_FC, moment * 1e9
 
 
 def compare(measured, expected, tolerance=TOLERANCE, corner="tt"):
@@ -52,14 +63,29 @@ def compare(measured, expected, tolerance=TOLERANCE, corner="tt"):
     return channel.relative(f"gain at {corner}", measured, expected, tolerance, "mV/fC")
 
 
-def measure(corner, netlist, sizes, folder):
+def describe(name, amplifiers, blocks):
+    """Print the figures of the amplifier models that set the pulse: capacitances and the shaper's bandwidth."""
+    preamplifier, shaper = amplifiers["preamplifier"], amplifiers["shaper"]
+    pair = next(placement.device for placement in shaper.devices if placement.nodes[1] == "sum")
+    miller = sum(value for first, second, value in shaper.capacitors)
+    gate = preamplifier.capacitance("in")
+    print(f"{name}: preamplifier model: {preamplifier.capacitance('pre') * 1e15:.1f} fF at pre, "
+          f"input device gates {gate * 1e15:.1f} fF with overlaps, "
+          f"{sum(len(group.devices) for block in blocks for group in block.groups)} transistors in "
+          f"{sum(len(block.groups) for block in blocks)} groups", flush=True)
+    print(f"{name}: shaper model: pair gm {pair.gm * 1e3:.3f} mS, Miller {miller * 1e12:.3f} pF, "
+          f"gm/(2 pi C) {pair.gm / (2 * math.pi * miller) / 1e6:.1f} MHz, "
+          f"{shaper.capacitance('out') * 1e15:.1f} fF at out with the Miller capacitor", flush=True)
+
+
+def measure(corner, netlist, sizes, folder, blocks):
     """Run one corner and print its figures; return (measured, formula) in mV/fC."""
     name = corner["name"]
 
     # Run passives and pulse
     passives, output = channel.parallel([
         lambda: channel.measure_passives(corner, sizes, folder / name / "passives"),
-        lambda: channel.run(folder / name / "pulse", "pulse", deck(corner, netlist), netlist)])
+        lambda: channel.run(folder / name / "pulse", "pulse", deck(corner, netlist, blocks), netlist)])
     chain = channel.chain(sizes, passives)
     print(f"{name}: MiM unit {passives.unit * 1e15:.2f} fF, Cf {chain.cf * 1e15:.1f} fF, "
           f"Rs/Rc {chain.resistors.rs / chain.resistors.rc:.3f}, tau {chain.tau * 1e9:.2f} ns, "
@@ -75,34 +101,49 @@ def measure(corner, netlist, sizes, folder):
     print(f"{name}: input device {current * 1e6:.1f} uA, gm {gm * 1e3:.3f} mS, Cgg {cgg * 1e15:.1f} fF", flush=True)
     print(f"{name}: measured gain {measured:.3f} mV/fC, peaking {peaking:.1f} ns after the charge", flush=True)
 
+    # Build the amplifier models
+    points = channel.operating_points(output, blocks)
+    amplifiers = channel.amplifiers(blocks, points, passives.unit, channel.size(sizes, "capacitor_side"))
+    describe(name, amplifiers, blocks)
+
     # Work out the formulas
     loop = gm * chain.resistors.rc * chain.cf / (channel.CDET + cgg + chain.cf)
-    ideal = formula(gm, cgg, chain, single_stage=False)
-    expected = formula(gm, cgg, chain)
+    ideal, _ = formula(gm, cgg, chain, single_stage=False)
+    loaded, _ = formula(gm, cgg, chain)
+    gm_model = channel.input_gm(amplifiers)
+    try:
+        preamplifier, _ = formula(gm_model, 0.0, chain, amplifiers={"preamplifier": amplifiers["preamplifier"]})
+        expected, moment = formula(gm_model, 0.0, chain, amplifiers=amplifiers)
+    except ValueError as error:
+        raise channel.InputError(f"the chain model refuses the amplifier models: {error}") from None
     step = 1 / chain.cf * chain.resistors.rs / chain.resistors.rc * MV_PER_FC
     print(f"{name}: Q/Cf*Rs/Rc {step:.3f} mV/fC, peak factor {ideal / step:.4f} with ideal amplifiers, "
-          f"{expected / step:.4f} with the loaded preamplifier (loop gain gm*Rc*Cf/(Cdet+Cgg+Cf) = {loop:.2f})",
-          flush=True)
-    print(f"{name}: formula gain {expected:.3f} mV/fC (ideal amplifiers {ideal:.3f})", flush=True)
+          f"{loaded / step:.4f} with the loaded preamplifier (loop gain gm*Rc*Cf/(Cdet+Cgg+Cf) = {loop:.2f}), "
+          f"{preamplifier / step:.4f} with the preamplifier model and an ideal shaper, "
+          f"{expected / step:.4f} with both amplifier models", flush=True)
+    print(f"{name}: formula gain {expected:.3f} mV/fC, peaking {moment:.1f} ns "
+          f"(ideal amplifiers {ideal:.3f}, loaded preamplifier {loaded:.3f})", flush=True)
     return measured, expected
 
 
 def check(argv):
     """Run the check on its corners and return True when every corner passes."""
-    options = channel.arguments("Compare the channel's pulse gain with the loaded-preamplifier formula.",
+    options = channel.arguments("Compare the channel's pulse gain with the chain model and its amplifier models.",
                                 argv, CORNERS)
     netlist = channel.read_netlist(options.netlist)
     sizes = channel.read_sizes()
     corners = channel.read_corners(names=options.corners)
+    blocks = channel.blocks(netlist)
     folder = options.runs / "gain"
     verdicts = []
     for corner in corners:
-        measured, expected = measure(corner, netlist, sizes, folder)
+        measured, expected = measure(corner, netlist, sizes, folder, blocks)
         verdicts.append(compare(measured, expected, corner=corner["name"]))
     return channel.report(verdicts)
 
 
 def main(argv=None):
+    """Run the check with command-line options and return its exit status."""
     return channel.main("gain", check, argv)
 
 

@@ -137,6 +137,7 @@ def check(argv):
 
 
 def main(argv=None):
+    """Run the check with command-line options and return its exit status."""
     return channel.main("loopgain", check, argv)
 
 

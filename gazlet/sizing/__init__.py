@@ -1,8 +1,9 @@
 """gm/ID tables and input-device sizing"""
 
-from gazlet.sizing.chain import Resistors, enc, gain, ladder, output_power
+from gazlet.sizing.chain import (Amplifier, Placement, Resistors, Transistor, enc, gain, ladder, output_power,
+                                 pulse)
 from gazlet.sizing.device import RANGES, Sizing, evaluate, size
 from gazlet.sizing.tables import TableError, build, corners, load, table
 
-__all__ = ["RANGES", "Resistors", "Sizing", "TableError", "build", "corners", "enc", "evaluate", "gain",
-           "ladder", "load", "output_power", "size", "table"]
+__all__ = ["Amplifier", "Placement", "RANGES", "Resistors", "Sizing", "TableError", "Transistor", "build",
+           "corners", "enc", "evaluate", "gain", "ladder", "load", "output_power", "pulse", "size", "table"]

@@ -310,3 +310,62 @@ class Table:
         for name in ("gm_gds", "flicker_w"):
             figures[name] = float(np.exp(np.interp(position, scale, np.log(curve[name]))))
         return figures
+
+
+def bias_deck(corner, devices):
+    """Return the deck that measures the drain current noise of lone devices at given bias points.
+
+    devices maps a name to (model, parameters, vgs, vds, vbs): the kit model, the name=value words
+    of the device's instance line, and its terminal voltages as ngspice's operating point reports
+    them, which for a pfet are the negated voltages. Every drain sits on the one drain source at
+    0 V, and sources on the source, gate and body nodes set each bias, so that one .noise run gives
+    each device's own drain current noise at the tables' two frequencies, as the sweep does.
+    """
+    lines = [*models.header(corner, "drain current noise of lone devices at their bias points"),
+             "Vdrain drain 0 0",
+             "Hsense sense 0 Vdrain 1"]
+
+    # Bias each device from its reported voltages
+    for index, (name, (model, parameters, vgs, vds, vbs)) in enumerate(devices.items(), 1):
+        sign = -1 if model == DEVICES["pfet"] else 1
+        source = -sign * vds
+        stimulus = " ac 1" if index == 1 else ""
+        lines += [f"* {name}",
+                  f"Vsource{index} source{index} 0 {source:.9g}",
+                  f"Vgate{index} gate{index} 0 dc {source + sign * vgs:.9g}{stimulus}",
+                  f"Vbody{index} body{index} 0 {source + sign * vbs:.9g}",
+                  f"X{index} drain gate{index} source{index} body{index} {model} {parameters}"]
+
+    # Print each device's gm and current, then its noise at both frequencies
+    lines += [".control", "set num_threads=1", "op"]
+    for index, (model, *_) in enumerate(devices.values(), 1):
+        lines.append(f"print {instance(model, index)}[id] {instance(model, index)}[gm]")
+    lines += [f"noise v(sense) vgate1 lin 2 {LOW:g} {HIGH:g} 1", "setplot noise1"]
+    for index, (model, *_) in enumerate(devices.values(), 1):
+        lines.append(f"print {' '.join(contribution(model, index, part, at) for part, at in SPECTRA)}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bias_figures(output, devices, temperature):
+    """Return {name: figures} of a bias_deck run: current, gm, white, flicker, slope and gamma.
+
+    white is the drain current noise density at 10 MHz less its 1/f part there, flicker the 1/f
+    part at 1 kHz, both in A^2/Hz, and slope the 1/f exponent, split as the tables split them.
+    gamma is white over 4kT*gm at temperature (K). Raise RuntimeError for a missing or garbled
+    figure and TableError for a device with no current, gm or noise.
+    """
+    found = {}
+    thermal = 4 * BOLTZMANN * temperature
+    for index, (name, (model, *_)) in enumerate(devices.items(), 1):
+        current = abs(models.figure(output, f"{instance(model, index)}[id]"))
+        gm = abs(models.figure(output, f"{instance(model, index)}[gm]"))
+        _, noise_high, flicker_low, flicker_high = (
+            models.figure(output, contribution(model, index, part, at)) ** 2 for part, at in SPECTRA)
+        white = noise_high - flicker_high
+        if min(current, gm, white, flicker_low, flicker_high) <= 0:
+            raise TableError(f"{name}: no current, gm or noise at its bias point")
+        found[name] = {"current": current, "gm": gm, "white": white, "flicker": flicker_low,
+                       "slope": math.log(flicker_low / flicker_high) / math.log(HIGH / LOW),
+                       "gamma": white / (thermal * gm)}
+    return found

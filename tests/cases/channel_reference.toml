@@ -1,19 +1,19 @@
-# Written by tests/cases/write_channel_reference.py from channel_reference2.spice
+# Written by tests/cases/write_channel_reference.py from channel_reference3.spice
 
 # Ports of the channel in order
 ports = ["in", "out", "vref", "ibias", "clk", "vdd", "vss", "pre", "pz", "sum", "blr", "blrb", "blrf"]
 
 # Device count per model and size
 [devices]
-"cap_mim_m3_1 W=4.85 L=4.85" = 419
+"cap_mim_m3_1 W=4.85 L=4.85" = 412
 "nfet_01v8 W=0.5 L=20" = 18
 "nfet_01v8 W=10 L=0.15" = 30
-"nfet_01v8 W=10 L=0.5" = 16
+"nfet_01v8 W=10 L=0.2" = 16
+"nfet_01v8 W=10 L=1" = 16
 "nfet_01v8 W=2 L=1" = 31
 "nfet_01v8 W=2 L=2" = 52
 "nfet_01v8 W=2 L=4" = 5
 "nfet_01v8 W=4 L=0.5" = 16
-"nfet_01v8 W=5 L=1" = 8
 "pfet_01v8 W=0.42 L=4" = 1
 "pfet_01v8 W=0.42 L=8" = 1
 "pfet_01v8 W=2 L=1" = 25
@@ -23,9 +23,9 @@ ports = ["in", "out", "vref", "ibias", "clk", "vdd", "vss", "pre", "pz", "sum", 
 "pfet_01v8 W=4 L=0.3" = 8
 "pfet_01v8 W=4 L=1" = 64
 "pfet_01v8 W=4 L=2" = 8
-"res_xhigh_po W=0.35 L=62" = 7
+"res_xhigh_po W=0.35 L=53" = 7
 "res_xhigh_po W=0.35 L=68" = 25
-"res_xhigh_po W=0.69 L=8" = 36
+"res_xhigh_po W=0.69 L=8" = 32
 
 # Pins on each port, by model, size and terminal
 [attached.in]
@@ -33,7 +33,7 @@ ports = ["in", "out", "vref", "ibias", "clk", "vdd", "vss", "pre", "pz", "sum", 
 "nfet_01v8 W=10 L=0.15 g" = 30
 "res_xhigh_po W=0.35 L=68 end" = 1
 [attached.out]
-"cap_mim_m3_1 W=4.85 L=4.85 c0" = 43
+"cap_mim_m3_1 W=4.85 L=4.85 c0" = 34
 "nfet_01v8 W=2 L=2 d" = 24
 "nfet_01v8 W=2 L=4 g" = 1
 "pfet_01v8 W=4 L=0.3 d" = 8
@@ -69,7 +69,9 @@ ports = ["in", "out", "vref", "ibias", "clk", "vdd", "vss", "pre", "pz", "sum", 
 "nfet_01v8 W=0.5 L=20 b" = 18
 "nfet_01v8 W=10 L=0.15 b" = 30
 "nfet_01v8 W=10 L=0.15 s" = 30
-"nfet_01v8 W=10 L=0.5 b" = 16
+"nfet_01v8 W=10 L=0.2 b" = 16
+"nfet_01v8 W=10 L=1 b" = 16
+"nfet_01v8 W=10 L=1 s" = 16
 "nfet_01v8 W=2 L=1 b" = 31
 "nfet_01v8 W=2 L=1 s" = 26
 "nfet_01v8 W=2 L=2 b" = 52
@@ -77,23 +79,21 @@ ports = ["in", "out", "vref", "ibias", "clk", "vdd", "vss", "pre", "pz", "sum", 
 "nfet_01v8 W=2 L=4 b" = 5
 "nfet_01v8 W=2 L=4 s" = 3
 "nfet_01v8 W=4 L=0.5 b" = 16
-"nfet_01v8 W=5 L=1 b" = 8
-"nfet_01v8 W=5 L=1 s" = 8
-"res_xhigh_po W=0.35 L=62 body" = 7
+"res_xhigh_po W=0.35 L=53 body" = 7
 "res_xhigh_po W=0.35 L=68 body" = 25
-"res_xhigh_po W=0.69 L=8 body" = 36
+"res_xhigh_po W=0.69 L=8 body" = 32
 [attached.pre]
-"cap_mim_m3_1 W=4.85 L=4.85 c0" = 16
-"nfet_01v8 W=10 L=0.5 d" = 16
+"cap_mim_m3_1 W=4.85 L=4.85 c0" = 18
+"nfet_01v8 W=10 L=0.2 d" = 16
 "pfet_01v8 W=4 L=1 d" = 64
-"res_xhigh_po W=0.35 L=62 end" = 1
+"res_xhigh_po W=0.35 L=53 end" = 1
 "res_xhigh_po W=0.35 L=68 end" = 1
 [attached.pz]
-"cap_mim_m3_1 W=4.85 L=4.85 c1" = 12
-"res_xhigh_po W=0.35 L=62 end" = 1
+"cap_mim_m3_1 W=4.85 L=4.85 c1" = 14
+"res_xhigh_po W=0.35 L=53 end" = 1
 "res_xhigh_po W=0.69 L=8 end" = 1
 [attached.sum]
-"cap_mim_m3_1 W=4.85 L=4.85 c1" = 3
+"cap_mim_m3_1 W=4.85 L=4.85 c1" = 4
 "nfet_01v8 W=4 L=0.5 g" = 8
 "res_xhigh_po W=0.69 L=8 end" = 3
 [attached.blr]
@@ -125,7 +125,7 @@ kind = "nfet_01v8 W=0.5 L=20"
 segments = 6
 ends = ["vcp", "vcpl"]
 [[chains]]
-kind = "res_xhigh_po W=0.35 L=62"
+kind = "res_xhigh_po W=0.35 L=53"
 segments = 7
 ends = ["pre", "pz"]
 [[chains]]
@@ -142,9 +142,9 @@ segments = 2
 ends = ["pz", "sum"]
 [[chains]]
 kind = "res_xhigh_po W=0.69 L=8"
-segments = 8
+segments = 7
 ends = ["out", "sum"]
 [[chains]]
 kind = "res_xhigh_po W=0.69 L=8"
-segments = 26
+segments = 23
 ends = ["blrb", "sum"]

@@ -1,6 +1,7 @@
 """Shared test fixtures"""
 
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -23,3 +24,26 @@ def load_study(root):
         spec.loader.exec_module(module)
         return module
     return load
+
+
+# Test cases that fail on the design as it stands. doc/misses.rst lists each one with its
+# reason, CI prints that list, and such a case is reported as an expected failure instead of
+# failing the run. It turns into a failure again as soon as it passes, so that the list is kept
+# up to date.
+MISSES = ROOT / "doc" / "misses.rst"
+
+
+def listed_misses(text=None):
+    """Return the test node ids that the "Failing test cases" section of doc/misses.rst lists."""
+    text = MISSES.read_text() if text is None else text
+    heading = "Failing test cases\n------------------\n"
+    if heading not in text:
+        raise RuntimeError(f"{MISSES} has no Failing test cases section")
+    return set(re.findall(r"``(tests/cases/[\w/.]+::\w+)``", text.split(heading, 1)[1]))
+
+
+def pytest_collection_modifyitems(config, items):
+    listed = listed_misses()
+    for item in items:
+        if item.nodeid in listed:
+            item.add_marker(pytest.mark.xfail(reason="listed in doc/misses.rst", strict=True))

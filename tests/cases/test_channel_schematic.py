@@ -47,8 +47,8 @@ POWER_UW = (380, 520)
 
 # Pins on the preamplifier's inner nets of the regulated cascode, as in the reference netlist
 BOOSTER_NETS = {
-    "Xpreamp.gcn": {"nfet_01v8 W=10 L=0.5 g": 16, "nfet_01v8 W=5 L=1 d": 8, "pfet_01v8 W=0.42 L=8 d": 1},
-    "Xpreamp.d1": {"nfet_01v8 W=10 L=0.15 d": 30, "nfet_01v8 W=10 L=0.5 s": 16, "nfet_01v8 W=5 L=1 g": 8},
+    "Xpreamp.gcn": {"nfet_01v8 W=10 L=0.2 g": 16, "nfet_01v8 W=10 L=1 d": 16, "pfet_01v8 W=0.42 L=8 d": 1},
+    "Xpreamp.d1": {"nfet_01v8 W=10 L=0.15 d": 30, "nfet_01v8 W=10 L=0.2 s": 16, "nfet_01v8 W=10 L=1 g": 16},
 }
 
 
@@ -112,7 +112,7 @@ def test_device_counts_per_model_and_size(figures, reference):
     for name in sorted(set(figures["devices"]) | set(reference["devices"])):
         print(f"{name}: {figures['devices'].get(name, 0)} against {reference['devices'].get(name, 0)}")
     assert figures["devices"] == reference["devices"]
-    assert sum(figures["devices"].values()) == 820
+    assert sum(figures["devices"].values()) == 817
 
 
 @pytest.mark.parametrize("port", BLOCKS["gazlet_channel"].split())

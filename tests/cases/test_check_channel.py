@@ -119,3 +119,104 @@ def test_mismatch_header_switches_mismatch_on_with_its_seed():
     assert any("MC_MM_SWITCH=0" in line for line in plain)
     assert any("MC_MM_SWITCH=1" in line for line in sampled) and ".option seed=7" in sampled
     assert len(plain) == len(sampled)
+
+
+# Small channel with both amplifiers, and its MiM unit
+AMPLIFIERS = Path(__file__).resolve().parent / "check_channel_amplifiers.spice"
+UNIT, SIDE = 50e-15, 4.85
+
+
+@pytest.fixture
+def amplified():
+    return channel.read_netlist(AMPLIFIERS)
+
+
+def operating_output(blocks, gm=1e-4):
+    """Return ngspice-like lines of every group's operating point, gm as given and 1e-15 F on each diagonal."""
+    lines = []
+    for block in blocks:
+        for group in block.groups:
+            for name in channel.OPERATING:
+                value = {"gm": gm, "gds": gm / 20, "id": 5e-6, "vgs": 0.7, "vds": 0.5}.get(name, 0.0)
+                if name in ("cgg", "cdd", "css", "cbb"):
+                    value = 1e-15
+                lines.append(f"{group.first.probe(name)} = {value:e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_blocks_are_found_from_the_ports_and_grouped_by_instance(amplified):
+    preamplifier, shaper = channel.blocks(amplified)
+    print({block.role: [(group.name, group.count) for group in block.groups] for block in (preamplifier, shaper)},
+          flush=True)
+    assert [(group.name, group.count) for group in preamplifier.groups] == [("input", 2), ("cascode", 1), ("load", 3)]
+    assert preamplifier.input_group().name == "input"
+    assert preamplifier.nodes == {"pre", "xpreamp.d1"}
+    assert [group.name for group in shaper.groups] == ["pair", "pair_output", "mirror", "mirror_output", "tail",
+                                                       "driver", "sink"]
+    assert shaper.input_group() is None
+    assert [(group.name, group.count) for group in shaper.capacitors] == [("miller", 2)]
+
+    # Keep chain and inner nodes, ground rails, vref and bias lines
+    assert [shaper.net(net) for net in ("sum", "out", "xshaper.s4", "vref", "nbl", "vss")] == \
+        ["sum", "out", "xshaper.s4", None, None, None]
+
+
+def test_amplifier_models_place_each_group_and_the_miller_units(amplified):
+    blocks = channel.blocks(amplified)
+    points = channel.operating_points(operating_output(blocks), blocks)
+    noise = {name: {"white": 1e-24, "flicker": 1e-22, "slope": 0.9} for name in points if name != "input"}
+    amplifiers = channel.amplifiers(blocks, points, UNIT, SIDE, noise)
+    preamplifier, shaper = amplifiers["preamplifier"], amplifiers["shaper"]
+    terms = {placement.term: placement for placement in preamplifier.devices}
+    assert set(terms) == {"input", "cascode", "load"}
+    assert terms["input"].device.gm == pytest.approx(2e-4) and terms["input"].device.white == 0.0
+    assert channel.input_gm(amplifiers) == pytest.approx(2e-4)
+    assert terms["load"].device.gm == pytest.approx(3e-4) and terms["load"].device.white == pytest.approx(3e-24)
+    assert terms["cascode"].nodes == ("pre", None, "xpreamp.d1", None)
+    assert shaper.capacitors == (("out", "xshaper.s4", pytest.approx(2 * UNIT)),)
+    assert [placement.nodes for placement in shaper.devices if placement.term == "pair"] == \
+        [("xshaper.s3", "sum", "xshaper.st", None)]
+
+
+def test_noise_devices_leave_out_the_input_and_carry_each_bias(amplified):
+    blocks = channel.blocks(amplified)
+    points = channel.operating_points(operating_output(blocks), blocks)
+    devices = channel.noise_devices(blocks, points)
+    print(devices["load"], flush=True)
+    assert "input" not in devices and len(devices) == 9
+    assert devices["load"][0] == channel.PFET and devices["load"][2:] == (0.7, 0.5, 0.0)
+    assert "l=3" in devices["load"][1] and "w=2" in devices["load"][1]
+
+
+def test_missing_operating_point_is_a_failed_simulation(amplified):
+    blocks = channel.blocks(amplified)
+    output = operating_output(blocks)
+    lost = "\n".join(line for line in output.splitlines() if "xdriver" not in line or "[cgd]" not in line)
+    with pytest.raises(channel.SimulationError, match="xdriver"):
+        channel.operating_points(lost, blocks)
+
+
+def test_miller_units_of_another_size_are_refused(amplified, tmp_path):
+    path = tmp_path / "amplifiers.spice"
+    path.write_text(AMPLIFIERS.read_text().replace("W=4.85 L=4.85", "W=6 L=6"))
+    blocks = channel.blocks(channel.read_netlist(path))
+    points = channel.operating_points(operating_output(blocks), blocks)
+    with pytest.raises(channel.InputError, match="miller"):
+        channel.amplifiers(blocks, points, UNIT, SIDE)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("Xload[3] pre pbl vdd vdd", "Xload[3] d1 pbl vdd vdd"), "named load"),
+    (("Xshaper sum vref out nbl vdd vss gazlet_small_shaper\n", ""), "shaper"),
+    (("Xmiller[1] out s4 sky130_fd_pr__cap_mim_m3_1", "Xmiller[1] out s4 sky130_fd_pr__res_xhigh_po"), "cannot take"),
+])
+def test_unreadable_amplifier_blocks_are_refused(change, message, tmp_path):
+    path = tmp_path / "amplifiers.spice"
+    path.write_text(AMPLIFIERS.read_text().replace(*change))
+    with pytest.raises(channel.InputError, match=message):
+        channel.blocks(channel.read_netlist(path))
+
+
+def test_small_netlist_without_a_shaper_has_no_amplifier_models(small):
+    with pytest.raises(channel.InputError, match="shaper"):
+        channel.blocks(small)

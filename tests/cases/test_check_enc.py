@@ -8,8 +8,9 @@ import pytest
 
 from gazlet.checks import channel, enc
 
-# Small channel netlist
+# Small channel netlists, without and with amplifier blocks
 SMALL = Path(__file__).resolve().parent / "check_channel_small.spice"
+AMPLIFIERS = Path(__file__).resolve().parent / "check_channel_amplifiers.spice"
 
 # Tolerance case figures
 EXPECTED_ENC = 800.0
@@ -69,6 +70,48 @@ def test_split_puts_each_generator_in_its_budget_line(small):
     assert parts["rs"] == pytest.approx(1e-6)
     rest = 10e-6 ** 2 - sum(value ** 2 for term, value in parts.items() if term != "other")
     assert parts["other"] == pytest.approx(math.sqrt(rest))
+
+
+def test_split_sums_each_amplifier_group_apart_from_the_input():
+    netlist = channel.read_netlist(AMPLIFIERS)
+    blocks = channel.blocks(netlist)
+    found = {"onoise_total": 10e-6,
+             "onoise_total.m.x1.xpreamp.xinput_1_.msky130_fd_pr__nfet_01v8": 4e-6,
+             "onoise_total.m.x1.xpreamp.xinput_2_.msky130_fd_pr__nfet_01v8": 4e-6}
+    for role in ("rf", "rpz", "rc", "rs", "rb", "rlp"):
+        found[f"onoise_total_rnoise_{role}"] = 1e-6
+    for block in blocks:
+        for group in block.groups:
+            for device in group.devices:
+                if group.name != "input":
+                    found[f"onoise_total.m.x1.{'.'.join(device.path)}.m{device.model}"] = 1e-6
+    parts = enc.split(found, netlist, blocks)
+    print({term: f"{value * 1e6:.3f}" for term, value in parts.items()}, flush=True)
+    assert parts["load"] == pytest.approx(math.sqrt(3) * 1e-6)
+    assert parts["sink"] == pytest.approx(1e-6)
+    assert parts["device_white"] == pytest.approx(math.sqrt(2) * 4e-6)
+    assert "input" not in parts
+    del found["onoise_total.m.x1.xshaper.xdriver.msky130_fd_pr__pfet_01v8"]
+    with pytest.raises(channel.SimulationError, match="xdriver"):
+        enc.split(found, netlist, blocks)
+
+
+def test_blocks_add_in_quadrature_and_other_is_measured_only():
+    blocks = channel.blocks(channel.read_netlist(AMPLIFIERS))
+    terms = {term: 3.0 for term, _ in enc.headings(blocks)}
+    measured = enc.by_block({**terms, "other": 2.0}, blocks)
+    expected = enc.by_block(terms, blocks)
+    line = enc.block_line("tt", measured, expected)
+    print(line, flush=True)
+    assert measured["preamplifier devices"] == pytest.approx(3.0 * math.sqrt(2))
+    assert measured["shaper devices"] == pytest.approx(3.0 * math.sqrt(7))
+    assert measured["resistors"] == pytest.approx(3.0 * math.sqrt(5))
+    assert "other" not in expected and "other 2/-" in line and "input device 4/4" in line
+
+
+def test_formula_band_is_the_channel_sweep():
+    assert enc.BAND[0] == pytest.approx(enc.SWEEP[1]) and enc.BAND[-1] == pytest.approx(enc.SWEEP[2])
+    assert len(enc.BAND) == 351
 
 
 def test_missing_generators_are_a_failed_simulation(small):

@@ -76,12 +76,14 @@ def test_timing_and_servo_match_the_baseline_bench(root):
     text = (root / "xschem" / "channel_baseline.sch").read_text()
     function = re.search(r'name=Bservo VAR=I FUNC="(.*?)"', text).group(1)
     assert extrapolation.SERVO.endswith(f"I = {function}")
-    assert " ".join(channel.start()) == " ".join(line for line in text.splitlines()
+    start = channel.start(extrapolation.START_LEVELS, extrapolation.START_OPTIONS)
+    assert " ".join(start) == " ".join(line for line in text.splitlines()
                                                 if line.startswith((".options", ".nodeset")))
     assert f"tran 1u {extrapolation.WINDOWS[-1][1] * 1e6:g}u 0 1u" in text
     for name, (begin, end) in zip(("first", "second", "third"), extrapolation.WINDOWS):
         assert f"meas tran {name} avg offset from={begin * 1e6:g}u to={end * 1e6:g}u" in text
-    bend = re.search(r"abs\(bend\) > (\S+) \* \(abs\(step_first\) \+ abs\(step_second\)\)", text).group(1)
+    bend = re.search(r"abs\(bend\) (?:>|gt) (\S+) \* \(abs\(step_first\) \+ abs\(step_second\)\)\) and "
+                     r"\(abs\(step_second\) lt abs\(step_first\)\)", text).group(1)
     assert float(bend) == extrapolation.BEND
 
 

@@ -37,11 +37,26 @@ def test_formula_gives_q_over_cf_times_rs_over_rc_over_e_with_ideal_amplifiers()
     resistors = model.Resistors.from_ratios(200e-15, 2e-6, 0.6e-12, 30e-9, 3.2, 0.3)
     built = channel.Chain(cf=200e-15, cc=0.6e-12, cs=30e-9 / resistors.rs, tau=30e-9, resistors=resistors,
                           rf_segments=None)
-    ideal = gain.formula(2e-3, 150e-15, built, single_stage=False)
-    loaded = gain.formula(2e-3, 150e-15, built)
+    ideal, _ = gain.formula(2e-3, 150e-15, built, single_stage=False)
+    loaded, _ = gain.formula(2e-3, 150e-15, built)
     print(f"ideal {ideal:.3f} mV/fC, loaded {loaded:.3f} mV/fC", flush=True)
     assert ideal == pytest.approx(3.2 / 0.2 / 2.718281828, rel=0.01)
     assert loaded < ideal
+
+
+def test_formula_with_a_bare_input_device_model_is_the_loaded_preamplifier():
+    """An input device model without gds or capacitance, plus its Cgg at in, is the single-stage preamplifier."""
+    resistors = model.Resistors.from_ratios(200e-15, 2e-6, 0.6e-12, 30e-9, 3.2, 0.3)
+    built = channel.Chain(cf=200e-15, cc=0.6e-12, cs=30e-9 / resistors.rs, tau=30e-9, resistors=resistors,
+                          rf_segments=None)
+    gates = ((150e-15, 0.0, -150e-15, 0.0), (0.0,) * 4, (-150e-15, 0.0, 150e-15, 0.0), (0.0,) * 4)
+    amplifiers = {"preamplifier": model.Amplifier((model.Placement(
+        model.INPUT, model.Transistor(2e-3, 0.0, 0.0, gates), ("pre", "in", None, None)),))}
+    loaded, loaded_time = gain.formula(2e-3, 150e-15, built)
+    modeled, modeled_time = gain.formula(2e-3, 0.0, built, amplifiers=amplifiers)
+    print(f"loaded {loaded:.4f} mV/fC at {loaded_time:.1f} ns, model {modeled:.4f} mV/fC at {modeled_time:.1f} ns",
+          flush=True)
+    assert modeled == pytest.approx(loaded, rel=1e-9) and modeled_time == pytest.approx(loaded_time)
 
 
 def test_missing_netlist_exits_with_2(tmp_path):

@@ -296,3 +296,203 @@ def test_segments_that_miss_rf_are_refused(resistors):
     with pytest.raises(ValueError, match="Rf"):
         chain.enc(2e-3, 0.4e-12, 1.3, 1e-12, 300.15, CDET, CF, TAU, resistors,
                   rf_segments=chain.ladder(0.9 * resistors.rf, 40e-15, SEGMENTS))
+
+
+# Amplifier models: an empty capacitance matrix, the input device's gm and a load current noise
+EMPTY = tuple((0.0,) * 4 for _ in range(4))
+MODEL_GM, LOAD_NOISE = 2e-3, 4e-24
+
+
+def bare(gm, gds=0.0, white=0.0, capacitance=EMPTY, overlap=(0.0, 0.0, 0.0)):
+    return chain.Transistor(gm, 0.0, gds, capacitance, overlap, white=white)
+
+
+def single_device(gm=MODEL_GM):
+    return chain.Placement(chain.INPUT, bare(gm), ("pre", "in", None, None))
+
+
+def model_arguments(resistors, gm=MODEL_GM):
+    return (gm, 0.4e-12, 1.3, 1e-12, 300.15, CDET, CF, TAU, resistors)
+
+
+def pulse_arguments(resistors):
+    return (MODEL_GM, 0.4e-12, CDET, CF, TAU, resistors)
+
+
+def test_input_device_alone_is_the_single_stage_preamplifier(resistors):
+    """An input device on pre without gds or capacitance is the single-stage preamplifier."""
+    preamplifier = chain.Amplifier((single_device(),))
+    single_total, single = chain.enc(*model_arguments(resistors), single_stage=True)
+    model_total, modeled = chain.enc(*model_arguments(resistors), preamplifier=preamplifier)
+    print(f"single stage {single_total:.2f} e-, model {model_total:.2f} e-", flush=True)
+    assert model_total == pytest.approx(single_total, rel=1e-9)
+    assert modeled["device_white"] == pytest.approx(single["device_white"], rel=1e-9)
+
+
+def test_load_noise_at_pre_refers_to_the_input_through_the_input_gm(resistors):
+    """A drain current noise at pre is a series noise of S/gm^2 at the input device's gate."""
+    load = chain.Placement("load", bare(0.0, white=LOAD_NOISE), ("pre", None, None, None))
+    preamplifier = chain.Amplifier((single_device(), load))
+    power = chain.output_power(*model_arguments(resistors), preamplifier=preamplifier)
+    series = 4 * chain.BOLTZMANN * 300.15 * 1.3 / MODEL_GM
+    print(f"load over white series power: {power['load'] / power['device_white']:.5f}", flush=True)
+    assert power["load"] / power["device_white"] == pytest.approx(LOAD_NOISE / MODEL_GM ** 2 / series, rel=1e-9)
+
+
+def test_shaper_of_large_gm_is_the_ideal_shaper_with_its_input_noise(resistors):
+    """A 10 S transconductor from sum to out holds sum as the ideal shaper does, with noise S/gm^2 at sum."""
+    gm = 10.0
+    device = bare(gm, white=LOAD_NOISE)
+    shaper = chain.Amplifier((chain.Placement("shaper_device", device, ("out", "sum", None, None)),))
+    ideal = chain.gain(*pulse_arguments(resistors))
+    modeled = chain.gain(*pulse_arguments(resistors), shaper=shaper)
+    assert modeled == pytest.approx(ideal, rel=1e-4)
+    _, ideal_terms = chain.enc(*model_arguments(resistors), shaper_density=math.sqrt(LOAD_NOISE) / gm)
+    _, model_terms = chain.enc(*model_arguments(resistors), shaper=shaper)
+    print(f"shaper noise: ideal amplifier {ideal_terms['shaper']:.3f} e-, model {model_terms['shaper_device']:.3f} e-",
+          flush=True)
+    assert model_terms["shaper_device"] == pytest.approx(ideal_terms["shaper"], rel=1e-3)
+
+
+def test_finite_bandwidth_of_the_shaper_lowers_and_delays_the_pulse(resistors):
+    """A transconductor into a load capacitor is an integrator of gm/C; a slower one peaks lower and later."""
+    pulses = []
+    for bandwidth in (1e11, 1e9, 3e8):
+        load = 1e-12
+        placement = chain.Placement("shaper_device", bare(bandwidth * load), ("out", "sum", None, None))
+        shaper = chain.Amplifier((placement,), ((None, "out", load),))
+        pulses.append(chain.pulse(*pulse_arguments(resistors), shaper=shaper))
+        print(f"gm/C {bandwidth:.0e} rad/s: {pulses[-1][0] * 1e-15 / chain.ELECTRON * 1e3:.3f} mV/fC "
+              f"at {pulses[-1][1] * 1e9:.1f} ns", flush=True)
+    ideal = chain.pulse(*pulse_arguments(resistors))
+    assert pulses[0][0] == pytest.approx(ideal[0], rel=0.01)
+    assert pulses[0][0] > pulses[1][0] > pulses[2][0]
+    assert pulses[0][1] < pulses[1][1] < pulses[2][1]
+
+
+def test_intrinsic_matrix_of_a_capacitor_equals_the_overlap_capacitor(resistors):
+    """A gate-drain matrix of c and -c stamps the same as an overlap capacitance c from gate to drain."""
+    capacitance = 1e-12
+    matrix = ((capacitance, -capacitance, 0.0, 0.0), (-capacitance, capacitance, 0.0, 0.0),
+              (0.0,) * 4, (0.0,) * 4)
+    pulses = []
+    for device in (bare(MODEL_GM, capacitance=matrix), bare(MODEL_GM, overlap=(0.0, capacitance, 0.0))):
+        preamplifier = chain.Amplifier((chain.Placement(chain.INPUT, device, ("pre", "in", None, None)),))
+        pulses.append(chain.gain(*pulse_arguments(resistors), preamplifier=preamplifier))
+    plain = chain.gain(*pulse_arguments(resistors), single_stage=True)
+    millivolts = 1e-15 / chain.ELECTRON * 1e3
+    print(f"matrix {pulses[0] * millivolts:.4f}, overlap {pulses[1] * millivolts:.4f}, "
+          f"none {plain * millivolts:.4f} mV/fC", flush=True)
+    assert pulses[0] == pytest.approx(pulses[1], rel=1e-9)
+    assert pulses[0] < plain
+
+
+def test_node_capacitance_sums_what_ends_on_the_node():
+    matrix = ((1e-15, 0.0, 0.0, 0.0), (0.0, 2e-15, 0.0, 0.0), (0.0,) * 4, (0.0,) * 4)
+    device = chain.Transistor(1e-3, 0.0, 0.0, matrix, (4e-15, 8e-15, 16e-15), (32e-15, 64e-15))
+    amplifier = chain.Amplifier((chain.Placement("cascode", device, ("pre", "gate", "inner", None)),),
+                                (("pre", None, 128e-15), ("gate", "inner", 256e-15)))
+    assert amplifier.capacitance("pre") == pytest.approx((2 + 8 + 32 + 128) * 1e-15)
+    assert amplifier.capacitance("gate") == pytest.approx((1 + 4 + 8 + 256) * 1e-15)
+    assert amplifier.names() == ["pre", "gate", "inner"]
+
+
+def test_transistor_scales_and_gives_its_noise_density():
+    device = chain.Transistor(1e-3, 2e-4, 1e-5, EMPTY, (1e-15, 2e-15, 0.0), (3e-15, 4e-15), 1e-24, 1e-21, 0.9)
+    scaled = device.scaled(4)
+    assert (scaled.gm, scaled.gds, scaled.overlap[1], scaled.junction[1]) == pytest.approx((4e-3, 4e-5, 8e-15, 16e-15))
+    assert scaled.slope == 0.9
+    assert scaled.noise([1e3, 1e5]) == pytest.approx([4e-24 + 4e-21, 4e-24 + 4e-21 * 100 ** -0.9])
+
+
+@pytest.mark.parametrize("fields, message", [
+    ((1e-3, 0.0, 0.0, EMPTY[:3]), "4 by 4"),
+    ((float("nan"), 0.0, 0.0, EMPTY), "not finite"),
+    ((-1e-3, 0.0, 0.0, EMPTY), "negative"),
+    ((1e-3, 0.0, 0.0, EMPTY, (0.0, 0.0)), "overlap"),
+])
+def test_garbled_transistor_is_refused(fields, message):
+    with pytest.raises(ValueError, match=message):
+        chain.Transistor(*fields)
+
+
+def test_misplaced_amplifier_models_are_refused(resistors):
+    arguments = model_arguments(resistors)
+    with pytest.raises(ValueError, match="four nodes"):
+        chain.Placement("load", bare(0.0), ("pre", None, None))
+    with pytest.raises(ValueError, match="either"):
+        chain.enc(*arguments, single_stage=True, preamplifier=chain.Amplifier((single_device(),)))
+    with pytest.raises(ValueError, match="does not reach pre"):
+        chain.enc(*arguments, preamplifier=chain.Amplifier((chain.Placement(chain.INPUT, bare(MODEL_GM),
+                                                                            ("d1", "in", None, None)),)))
+    with pytest.raises(ValueError, match="no input device"):
+        chain.enc(*arguments, preamplifier=chain.Amplifier((chain.Placement("load", bare(MODEL_GM),
+                                                                            ("pre", "in", None, None)),)))
+    with pytest.raises(ValueError, match="once"):
+        chain.enc(*arguments, preamplifier=chain.Amplifier((single_device(), single_device())))
+    with pytest.raises(ValueError, match="not the gm"):
+        chain.enc(*arguments, preamplifier=chain.Amplifier((single_device(1.5 * MODEL_GM),)))
+    with pytest.raises(ValueError, match="own term rf"):
+        chain.enc(*arguments, preamplifier=chain.Amplifier((single_device(), chain.Placement(
+            "rf", bare(0.0), ("pre", None, None, None)))))
+    shaper = chain.Amplifier((chain.Placement("shaper_device", bare(1.0), ("out", "sum", None, None)),))
+    with pytest.raises(ValueError, match="shaper_density"):
+        chain.enc(*arguments, shaper=shaper, shaper_density=1e-9)
+
+
+# Lone-device point of the tables: nfet at tt, L = 0.5 um, |VGS| = 0.6 V, |VDS| the sweep's
+LONE_LENGTH, LONE_GATE = 0.5, 0.6
+
+
+def test_bias_deck_negates_the_reported_voltages_of_a_pfet():
+    devices = {"load": (tables.DEVICES["pfet"], "w=2 l=3", 1.3, 0.5, 0.001),
+               "sink": (tables.DEVICES["nfet"], "w=2 l=2", 0.7, 1.1, 0.0)}
+    text = tables.bias_deck(tables.corners()["tt"], devices)
+    print(text.split(".control")[0].split("Hsense")[1], flush=True)
+    assert "Vsource1 source1 0 0.5" in text and "Vgate1 gate1 0 dc -0.8 ac 1" in text
+    assert "Vbody1 body1 0 0.499" in text
+    assert "Vsource2 source2 0 -1.1" in text and "Vgate2 gate2 0 dc -0.4\n" in text
+    assert "X1 drain gate1 source1 body1 sky130_fd_pr__pfet_01v8 w=2 l=3" in text
+
+
+def bias_output(model, values):
+    names = [f"{tables.instance(model, 1)}[id]", f"{tables.instance(model, 1)}[gm]",
+             *(tables.contribution(model, 1, part, at) for part, at in tables.SPECTRA)]
+    return "\n".join(f"{name} = {value}" for name, value in zip(names, values)) + "\n"
+
+
+def test_bias_figures_split_white_and_flicker_as_the_tables_do():
+    model = tables.DEVICES["nfet"]
+    devices = {"sink": (model, "w=2 l=2", 0.7, 1.1, 0.0)}
+    noise_high, flicker_low, flicker_high = 3e-12, 2e-11, 1e-13
+    output = bias_output(model, (-5e-6, 6e-5, 2.1e-11, noise_high, flicker_low, flicker_high))
+    figures = tables.bias_figures(output, devices, 300.0)["sink"]
+    print(figures, flush=True)
+    assert figures["current"] == pytest.approx(5e-6)
+    assert figures["white"] == pytest.approx(noise_high ** 2 - flicker_high ** 2)
+    assert figures["flicker"] == pytest.approx(flicker_low ** 2)
+    assert figures["slope"] == pytest.approx(math.log(flicker_low ** 2 / flicker_high ** 2) / math.log(1e4))
+    assert figures["gamma"] == pytest.approx(figures["white"] / (4 * tables.BOLTZMANN * 300.0 * 6e-5))
+    with pytest.raises(tables.TableError, match="sink"):
+        tables.bias_figures(bias_output(model, (5e-6, 0.0, 1e-11, 1e-12, 1e-11, 1e-13)), devices, 300.0)
+    with pytest.raises(RuntimeError, match="gm"):
+        tables.bias_figures(output.replace("[gm] =", "[gm] = garbled"), devices, 300.0)
+
+
+def test_lone_device_agrees_with_the_table_at_a_table_point(nfet, tmp_path):
+    """The bias-point run of the table's own device gives the table's gamma and 1/f."""
+    corner = tables.corners()["tt"]
+    model = tables.DEVICES["nfet"]
+    devices = {"table": (model, f"w={tables.WIDTH:g} l={LONE_LENGTH:g}", LONE_GATE, tables.DRAIN, 0.0)}
+    print(f"running one nfet of {tables.WIDTH:g}/{LONE_LENGTH:g} um at |VGS| = {LONE_GATE} V", flush=True)
+    output = models.run(tmp_path, "lone", tables.bias_deck(corner, devices))
+    figures = tables.bias_figures(output, devices, tables.kelvin(corner))["table"]
+    curve = nfet["tt"].curves[LONE_LENGTH]
+    index = list(curve["gate"]).index(LONE_GATE)
+    table = nfet["tt"].point(LONE_LENGTH, curve["density"][index])
+    flicker = figures["flicker"] / figures["gm"] ** 2 * tables.LOW * tables.WIDTH
+    print(f"gamma {figures['gamma']:.4f} alone, {table['gamma']:.4f} in the table; "
+          f"1/f {flicker:.4g} alone, {table['flicker_w']:.4g} in the table", flush=True)
+    assert figures["gamma"] == pytest.approx(table["gamma"], rel=0.01)
+    assert flicker == pytest.approx(table["flicker_w"], rel=0.01)
+    assert figures["slope"] == pytest.approx(table["slope"], rel=0.01)
