@@ -28,7 +28,7 @@ make        # install what is missing, build every layout and netlist, run signo
 make test   # run the tests
 ```
 
-`make layouts` installs what is missing and then builds. `make cells` only builds, with no install, and is the build that `signoff` runs in the copy where it plants a fault. Both write the GDS of every grid cell to `build/gds/`, its schematic to `build/spice/` and the bench decks to `build/bench/`. `make signoff` builds, then runs `signoff run` on each configuration in `signoff/`. Each run leaves its report in `build/signoff/NAME/report.json`.
+`make checks` builds and then runs the readout channel's own checks (gain, ENC, start-up, BLR loop gain and baseline extrapolation), which simulate the built netlist with the kit's models. `make layouts` installs what is missing and then builds. `make cells` only builds, with no install, and is the build that `signoff` runs in the copy where it plants a fault. Both write the GDS of every grid cell to `build/gds/`, its schematic to `build/spice/` and the bench decks to `build/bench/`. `make signoff` builds, then runs `signoff run` on each configuration in `signoff/`. Each run leaves its report in `build/signoff/NAME/report.json`.
 
 ## Configurations
 
