@@ -356,6 +356,37 @@ def netlist(schematic, out, parameters, keep=(), work=None, counted=False):
     return out
 
 
+def subcircuit_names(text):
+    """Return the lower-case names of the subcircuits that a netlist defines."""
+    return {line.split()[1].lower() for line in logical_lines(text)
+            if line.lower().startswith(".subckt ") and len(line.split()) > 1}
+
+
+def drop_subcircuits(text, names, source):
+    """Return a netlist without the definitions of the named subcircuits.
+
+    A bench deck carries the cell's whole hierarchy as xschem writes it. signoff puts in the
+    cell's own netlist and drops only the cell's subcircuit, so the copies of its blocks would
+    stay behind as redefinitions that ngspice ignores. Raise SchematicError on a definition
+    that never ends.
+    """
+    kept, dropping = [], None
+    for line in text.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if dropping is None and keyword == ".subckt" and len(words) > 1 and words[1].lower() in names:
+            dropping = words[1]
+            continue
+        if dropping is not None:
+            if keyword == ".ends":
+                dropping = None
+            continue
+        kept.append(line)
+    if dropping is not None:
+        raise SchematicError(f"{source}: subcircuit {dropping} has no .ends")
+    return "\n".join(kept) + "\n"
+
+
 def build(root, cell=CELL, parameters=PARAMETERS, folder=FOLDER, benches=BENCHES, keep=CORNER_NAMES,
           counted=True):
     """Write a block's cell netlist to root/spice and each of its bench decks to root/bench.
@@ -375,11 +406,16 @@ def build(root, cell=CELL, parameters=PARAMETERS, folder=FOLDER, benches=BENCHES
                        counted=counted)]
 
     # Netlist the benches that exist
+    hierarchy = subcircuit_names(written[0].read_text())
     schematics = sorted(folder.glob(f"{benches}*.sch"))
     for schematic in schematics:
         print(f"netlist bench {schematic.stem}", flush=True)
         if schematic.with_suffix(".sym").is_file():
             raise SchematicError(f"bench {schematic} has a symbol and would become a subcircuit")
-        written.append(netlist(schematic, root / "bench" / f"{schematic.stem}.sp", parameters, keep, work))
+        deck = netlist(schematic, root / "bench" / f"{schematic.stem}.sp", parameters, keep, work)
+
+        # Leave the cell's hierarchy to the cell netlist
+        deck.write_text(drop_subcircuits(deck.read_text(), hierarchy, schematic))
+        written.append(deck)
     print(f"netlisted {cell} and {len(schematics)} benches ({shown(folder / benches)}*.sch)", flush=True)
     return written

@@ -396,6 +396,24 @@ def test_build_writes_the_cell_and_its_benches(tmp_path, capsys):
     assert (tmp_path / "xschem/gazlet_test_pair/gazlet_test_pair.spice").is_file()
     assert "netlisted gazlet_test_pair and 1 benches" in capsys.readouterr().out
 
+    # Leave the cell's hierarchy out of the bench
+    deck = (tmp_path / "bench/test_pair_op.sp").read_text()
+    assert not re.search(r"^\.subckt ", deck, re.M | re.I)
+    assert re.search(r"^X\S* .* gazlet_test_pair\s*$", deck, re.M)
+
+
+def test_drop_subcircuits_keeps_the_rest():
+    text = "title\nX1 a b top\n.subckt top a b\nX2 a b sub\n.ends\n.subckt other a\nR1 a 0 1\n.ends\n.subckt SUB a b\n.ends\n.end\n"
+    kept = schematics.drop_subcircuits(text, {"top", "sub"}, "bench.sch")
+    print(kept)
+    assert kept == "title\nX1 a b top\n.subckt other a\nR1 a 0 1\n.ends\n.end\n"
+    assert schematics.subcircuit_names(text) == {"top", "other", "sub"}
+
+
+def test_drop_subcircuits_refuses_a_definition_without_end():
+    with pytest.raises(SchematicError, match="subcircuit top has no .ends"):
+        schematics.drop_subcircuits("title\n.subckt top a\nR1 a 0 1\n", {"top"}, "bench.sch")
+
 
 def test_build_without_benches_writes_the_cell_alone(tmp_path, capsys):
     written = schematics.build(tmp_path, cell="gazlet_test_pair", parameters=SIZES, folder=FOLDER, benches="nosuch_",
