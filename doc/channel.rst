@@ -102,9 +102,10 @@ Using the channel
 -----------------
 
 Sink 5 µA into ``ibias`` and hold ``vref`` at 1.1 V. The channel needs no
-start-up sequence. The BLR settles in a few hundred microseconds after power-up
-(``gazlet.checks.startup`` prints the time at each corner). Load ``out`` with a
-gate or a few hundred femtofarads at most. The benches leave it unloaded.
+start-up sequence. After a start with ``out`` 20 mV from ``vref``, or with
+``blr`` at an end of its range, the BLR brings ``out`` within 1 mV of ``vref``
+in 1.4 to 4.6 ms, as ``gazlet.checks.startup`` prints at each corner. The
+benches leave ``out`` unloaded, so no load on ``out`` is characterised yet.
 
 Schematic and sizes
 -------------------

@@ -6,7 +6,6 @@ from gazlet.checks import channel
 
 # Corners of the starts
 CORNERS = ("tt", "ss_hot", "ff_cold")
-RANGE_CORNER = "tt"
 
 # Start offset and return band
 START = 20e-3
@@ -16,7 +15,7 @@ BAND = 1e-3
 START_ERROR = 2e-3
 
 # Run length, steps and hold
-STOP = 5e-3
+STOP = 8e-3
 STEP = 1e-6
 MAX_STEP = 2e-6
 HOLD = 1e-3
@@ -166,27 +165,31 @@ def check(argv):
                                 argv, CORNERS)
     netlist = channel.read_netlist(options.netlist)
     corners = channel.read_corners(names=options.corners)
-    (ranged,) = channel.read_corners(names=[RANGE_CORNER])
     folder = options.runs / "startup"
 
-    # Find starts and range
+    # Find starts and the blr range at each corner
     jobs = [lambda corner=corner: prepare(corner, netlist, folder) for corner in corners]
-    jobs.append(lambda: channel.run(folder / RANGE_CORNER / "range", "range", range_deck(ranged), netlist))
-    *prepared, ends = channel.parallel(jobs)
-    high, low = channel.figure(ends, "blr_high"), channel.figure(ends, "blr_low")
-    if not -channel.MARGIN <= low < high <= ranged["vdd"] + channel.MARGIN:
-        raise channel.SimulationError(f"{RANGE_CORNER}: blr range {low:.4g} to {high:.4g} V is not one "
-                                      "that a device can hold")
-    print(f"{RANGE_CORNER}: blr range {low:.4f} to {high:.4f} V, the op levels of blr with out held "
-          f"{STEER * 1e3:g} mV below and above vref", flush=True)
+    jobs += [lambda corner=corner: channel.run(folder / corner["name"] / "range", "range", range_deck(corner), netlist)
+             for corner in corners]
+    results = channel.parallel(jobs)
+    prepared, ranges = results[:len(corners)], results[len(corners):]
+    ends = {}
+    for corner, output in zip(corners, ranges):
+        high, low = channel.figure(output, "blr_high"), channel.figure(output, "blr_low")
+        if not -channel.MARGIN <= low < high <= corner["vdd"] + channel.MARGIN:
+            raise channel.SimulationError(f"{corner['name']}: blr range {low:.4g} to {high:.4g} V is not one "
+                                          "that a device can hold")
+        print(f"{corner['name']}: blr range {low:.4f} to {high:.4f} V, the op levels of blr with out held "
+              f"{STEER * 1e3:g} mV below and above vref", flush=True)
+        ends[corner["name"]] = (low, high)
 
     # Run every start
     levels = {corner["name"]: found for corner, (found, _) in zip(corners, prepared)}
-    if RANGE_CORNER not in levels:
-        levels[RANGE_CORNER] = prepare(ranged, netlist, folder)[0]
     starts = [(f"{corner['name']} +20 mV", corner, blr, START) for corner, (_, blr) in zip(corners, prepared)]
-    starts += [(f"{RANGE_CORNER} blr at {low:.3f} V", ranged, low, None),
-               (f"{RANGE_CORNER} blr at {high:.3f} V", ranged, high, None)]
+    for corner in corners:
+        low, high = ends[corner["name"]]
+        starts += [(f"{corner['name']} blr at {low:.3f} V", corner, low, None),
+                   (f"{corner['name']} blr at {high:.3f} V", corner, high, None)]
     times = channel.parallel([lambda item=item: start(item[1], levels[item[1]["name"]], item[2],
                                                       item[0].replace(" ", "_").replace("+", ""),
                                                       netlist, folder, item[3])
