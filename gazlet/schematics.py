@@ -153,19 +153,9 @@ def repeated_names(text):
     sensitive, so neither is this.
     """
     found = []
-    scope, names, outer, control = "top level", set(), None, False
-    for line in logical_lines(text):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
+    scope, names, outer = "top level", set(), None
+    for words in element_words(text):
         keyword = words[0].lower()
-
-        # Skip the commands of a .control section
-        if keyword in (".control", ".endc"):
-            control = keyword == ".control"
-            continue
-        if control:
-            continue
 
         # Start new names in each subcircuit
         if keyword == ".subckt":
@@ -180,9 +170,9 @@ def repeated_names(text):
     return found
 
 
-def instance_names(text):
-    """Return the instance names of a netlist, outside any .control section, in order."""
-    names, control = [], False
+def element_words(text):
+    """Yield the words of each netlist line that is neither a comment nor inside a .control section."""
+    control = False
     for line in logical_lines(text):
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -193,9 +183,13 @@ def instance_names(text):
         if keyword in (".control", ".endc"):
             control = keyword == ".control"
             continue
-        if not control and not keyword.startswith("."):
-            names.append(words[0])
-    return names
+        if not control:
+            yield words
+
+
+def instance_names(text):
+    """Return the instance names of a netlist, outside any .control section, in order."""
+    return [words[0] for words in element_words(text) if not words[0].startswith(".")]
 
 
 def count_entries(values, source):
