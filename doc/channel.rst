@@ -259,7 +259,9 @@ Where the design departs from the plan
 
 The plan in ``architecture.md`` was written before the channel was simulated
 at transistor level. Where the simulation disagreed, the design follows the
-simulation.
+simulation. The figures in this section come from exploratory ngspice runs of
+earlier sizes, made while the design was chosen. The repository does not hold
+those runs, and no check holds their figures. They explain the choices only.
 
 * **The low-pass comes before the follower.** The plan puts the follower on
   ``blr`` and the low-pass between the follower and Rb. The low-pass resistor

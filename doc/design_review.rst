@@ -306,10 +306,11 @@ gives the figures of each run.
        pileup read −4.2 %.
      - serious
      - Rf and Rpz are netlisted segment by segment, and Rpz·Cc is set from
-       the simulated pileup. The schematic showed a larger effect than the
-       body capacitance: the preamplifier's finite open-loop gain lengthened
-       the decay by up to 18 % and moved it with the corner, which the
-       regulated cascode reduces.
+       the simulated pileup. Exploratory runs of an earlier schematic, not
+       held in the repository, showed a larger effect than the body
+       capacitance: the preamplifier's finite open-loop gain lengthened the
+       decay by up to 18 % and moved it with the corner, which the regulated
+       cascode reduces.
      - The ``pileup`` row at three corners on the schematic, with segmented
        Rf and Rpz. It is met, and above the ±1.5 % target at tt and
        ff/−20 °C.
