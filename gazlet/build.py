@@ -26,7 +26,7 @@ BENCHES = {
 
 
 def build(root):
-    """Write every grid cell's GDS and SPICE, the bench decks and the channel netlist under root."""
+    """Write every grid cell's GDS and SPICE, the bench decks and the channel and OTA netlists under root."""
     cells = grid.cells()
     for number, cell in enumerate(cells, 1):
         print(f"[{number}/{len(cells)}] {cell.name}", flush=True)
@@ -54,6 +54,9 @@ def build(root):
 
     # Channel netlist and its bench decks
     schematics.build(root)
+
+    # OTA netlist and its bench decks
+    schematics.build(root, cell="gazlet_azota", parameters=schematics.BLOCKS / "azota.toml", benches="azota_")
 
 
 def main(argv=None):
