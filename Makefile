@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CHECKS := gain enc startup loopgain extrapolation
+CHECKS := gain enc startup loopgain extrapolation ktc
 
 .PHONY: all install layouts cells signoff test checks clean
 

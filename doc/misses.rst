@@ -152,4 +152,17 @@ a row here, with its node id in double back-quotes and the reason.
 reports each listed case as an expected failure instead of failing the run. A
 listed case that starts to pass fails the run until you take its row off.
 
-No test case is listed at present.
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - test case
+     - reason
+   * - ``tests/cases/test_check_ktc.py::test_ota_hold_capacitor_at_tt``
+     - The kT/C source of the OTA's hold capacitor reads 11.4 % above
+       ``.noise`` of the same closed switch and capacitor at tt, against the
+       check's 10 %. Its draws are within 1 % of kT/C. ``.noise`` itself is
+       9.6 to 11.4 % below kT/C at every corner, because the kit's BSIM4
+       noise gives the closed switch only 0.805 to 0.833 of 4kT/R at zero
+       drain voltage. ``python3 -m gazlet.checks.ktc`` prints these figures,
+       and ``signoff/pending`` keeps ``gazlet:check:ktc`` open.
