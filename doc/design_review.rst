@@ -12,11 +12,13 @@ were run as short behavioural studies under ``studies/review/``. The third
 covers the review of the changed channel plan (C1 to C3 and three minor
 findings).
 
-The channel is built at schematic level. Its benches run in
-``signoff run signoff/channel.toml`` at three corners, and its own checks run
-as ``make checks``. ``doc/channel.rst`` gives the figures. The OTA is not built
-yet. A row whose test is not written names the part that will carry it and,
-where the locked pending list has one, its pending key.
+The channel and the auto-zeroed OTA are built at schematic level. Their
+benches run in ``signoff run signoff/channel.toml`` and
+``signoff run signoff/azota.toml`` at three corners, and their own checks run
+as ``make checks``. ``doc/channel.rst`` and ``doc/azota.rst`` give the
+figures. The channel's BLR still uses one OTA half without auto-zero. A row
+whose test is not written names the part that will carry it and, where the
+locked pending list has one, its pending key.
 
 Findings on the first plan
 --------------------------
@@ -74,7 +76,9 @@ row through the way it is printed.
      - The ripple row at three corners, and the ``pulse`` and ``pileup``
        benches, which place their pulse just after a ``clk`` edge. The
        channel has no ping-pong swap until the auto-zeroed OTA is in, so
-       these benches cannot show the swap step yet.
+       these benches cannot show the swap step yet. The OTA precharges the
+       idle half's output for 71 to 111 ns before each swap, as its
+       ``clock`` bench prints.
    * - S4
      - The active half's hold node has no driven DC path, so the operating
        point leaves it near 0 V and the baseline starts tens of mV off. A cold
@@ -176,8 +180,9 @@ row through the way it is printed.
      - design constraint
      - The plan states both limits. One auto-zero phase holds at least five
        nulling time constants.
-     - The OTA offset row and the channel offset and ripple rows. None is
-       built yet.
+     - The OTA's ``settle`` row (T1 below) and its ``offset`` row at three
+       corners. The channel's offset and ripple rows follow once the OTA is
+       in the channel.
    * - F2
      - Found while building the resistor primitive. ngspice gives the
        res_xhigh_po body no temperature coefficient, as well as no thermal
@@ -264,8 +269,10 @@ which has the pole-zero shaper of the changed plan.
        its own active phase after settling, and prints ``offset_sq_mv2`` as
        the mean of the two squares. The channel keeps its whole-period
        average, because the BLR integrates both halves, and its ripple row
-       sees the step between them. The OTA is not built yet, so no bench
-       carries it. The channel's BLR is one OTA half without auto-zero.
+       sees the step between them. The ``offset`` row of
+       ``signoff/azota.toml`` runs this bench for 40 samples at each corner,
+       and ``tests/cases/test_azota_benches.py`` checks that halves at +0.4
+       and −0.4 mV read 0.16 mV², not 0.
 
 Review of the changed channel plan
 ----------------------------------
@@ -347,3 +354,36 @@ gives the figures of each run.
      - minor
      - Rpz·Cc is set from the simulated pileup.
      - The ``pileup`` row at three corners.
+
+Review of the OTA plan
+----------------------
+
+This finding was worked from the plan's own figures, by calculation, before
+the OTA was designed. ``doc/azota.rst`` gives the figures of each run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - T1
+     - Each half's nulling loop settles with a time constant of about
+       (Chold + Cout)/gm_null. With g_int of 0.07 to 0.25 µS, a nulling pair
+       at a tenth of it and a 1 pF hold capacitor, that is 40 to 140 µs
+       against a 25 µs phase at 20 kHz, so the offset is never cancelled.
+     - serious
+     - The OTA's transconductances are set by its nulling settle. The main
+       pair has about 6.4 µS and the nulling pair about a tenth of it, which
+       gives 1.2 to 2.0 µs with 1.03 to 1.39 pF of hold capacitance. The
+       channel will reach its small integration rate with the OTA as an
+       active integrator, Cblr in its feedback and a res_xhigh_po resistor
+       from ``vref``, which the nulling loop does not see.
+     - The project's ``settle`` row in ``signoff/azota.toml``, at least five
+       time constants per null phase at three corners, and
+       ``tests/cases/test_azota_settle.py``, which holds the bench's time
+       constant to Chold/gm_null within 15 % at tt. The channel's loop-gain
+       check and its offset row follow once the OTA is in the channel.
