@@ -26,6 +26,16 @@ def load_study(root):
     return load
 
 
+@pytest.fixture(scope="session")
+def azota_build(tmp_path_factory):
+    """Netlist the OTA and its benches once for the session; return the build folder."""
+    from gazlet import schematics
+
+    folder = tmp_path_factory.mktemp("azota")
+    schematics.build(folder, cell="gazlet_azota", parameters=schematics.BLOCKS / "azota.toml", benches="azota_")
+    return folder
+
+
 # Test cases that fail on the design as it stands. doc/misses.rst lists each one with its
 # reason, CI prints that list, and such a case is reported as an expected failure instead of
 # failing the run. It turns into a failure again as soon as it passes, so that the list is kept

@@ -6,7 +6,6 @@ import subprocess
 
 import pytest
 
-from gazlet import schematics
 
 # Supply and mid-supply, V
 VDD = 1.8
@@ -28,11 +27,9 @@ ZERO_PHASE = 24.97
 
 
 @pytest.fixture(scope="module")
-def decks(tmp_path_factory):
-    """Netlist the OTA's benches once and return each deck's text by bench name."""
-    root = tmp_path_factory.mktemp("azota_benches")
-    schematics.build(root, cell="gazlet_azota", parameters=schematics.BLOCKS / "azota.toml", benches="azota_")
-    return {name: (root / "bench" / f"azota_{name}.sp").read_text() for name in ("offset", "clock", "settle")}
+def decks(azota_build):
+    """Return each bench deck's text by bench name."""
+    return {name: (azota_build / "bench" / f"azota_{name}.sp").read_text() for name in ("offset", "clock", "settle")}
 
 
 def control(deck):

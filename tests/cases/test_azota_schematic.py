@@ -1,7 +1,6 @@
 """OTA schematic: cells, ports, switches and static clock levels"""
 
 import re
-from pathlib import Path
 
 import pytest
 
@@ -46,12 +45,9 @@ print supply_ua
 
 
 @pytest.fixture(scope="module")
-def netlist(tmp_path_factory):
-    """Netlist the OTA once, with the copy counts checked."""
-    root = tmp_path_factory.mktemp("azota")
-    written = schematics.build(root, cell="gazlet_azota", parameters=schematics.BLOCKS / "azota.toml",
-                               benches="azota_")
-    return written[0]
+def netlist(azota_build):
+    """Return the OTA netlist, built once with the copy counts checked."""
+    return azota_build / "spice" / "gazlet_azota.spice"
 
 
 @pytest.fixture(scope="module")

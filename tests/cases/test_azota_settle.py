@@ -56,23 +56,15 @@ def figures(output, names):
     return found
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    """Netlist the OTA and its benches once."""
-    root = tmp_path_factory.mktemp("azota")
-    schematics.build(root, cell="gazlet_azota", parameters=schematics.BLOCKS / "azota.toml", benches="azota_")
-    return root
-
-
-def test_time_constant_matches_hold_over_gm(built, tmp_path):
+def test_time_constant_matches_hold_over_gm(azota_build, tmp_path):
     """Hold the settle bench's time constants at tt to Chold/gm_null within 15 %."""
     corner = corner_table(CORNER)
-    netlist = built / "spice/gazlet_azota.spice"
+    netlist = azota_build / "spice/gazlet_azota.spice"
     parameters = schematics.read_parameters(schematics.BLOCKS / "azota.toml")
 
     # Run the settle bench as signoff would, with the models and the cell in front
     print(f"running the settle bench at {CORNER}")
-    bench = (built / "bench/azota_settle.sp").read_text()
+    bench = (azota_build / "bench/azota_settle.sp").read_text()
     text = "\n".join([*models.header(corner, "settle bench"), f".include {netlist}", bench])
     folder = tmp_path / "bench"
     folder.mkdir()

@@ -238,10 +238,11 @@ def test_missing_ngspice_exits_with_2(monkeypatch, tmp_path, inputs):
     assert ktc.main([*inputs, "--corners", "tt"]) == 2
 
 
-def test_ota_hold_capacitor_at_tt(tmp_path):
-    """Run the check on the built OTA netlist at tt, with its 4000 samples."""
+def test_ota_hold_capacitor_at_tt(azota_build, tmp_path):
+    """Run the check on the OTA netlist at tt, with its 4000 samples."""
     start = time.monotonic()
-    status = ktc.main(["--corners", "tt", "--runs", str(tmp_path)])
+    netlist = azota_build / "spice" / "gazlet_azota.spice"
+    status = ktc.main(["--corners", "tt", "--runs", str(tmp_path), "--netlist", str(netlist)])
     print(f"kT/C check exited with {status} after {time.monotonic() - start:.0f} s", flush=True)
     assert status == 0
 
