@@ -35,9 +35,9 @@ A half goes through three phases in turn.
 3. **Amplify.** Its inverting main gate moves from ``inp`` to ``inn``, and the
    half drives ``out`` until the next swap.
 
-The nulling pair has about a tenth of the main pair's gm, so the kT/C noise
-and the charge injection of the hold switch reach the input divided by about
-ten. Every switch is a transmission gate with half-size dummies on the
+The nulling pair has about a tenth of the main pair's gm, 0.12 at tt, so the
+kT/C noise and the charge injection of the hold switch reach the input
+divided by about eight. Every switch is a transmission gate with half-size dummies on the
 opposite phase, as the switch primitive ``gazlet_switch_w0p84_l0p15`` draws
 it.
 
@@ -341,11 +341,34 @@ time step.
 The ``settle`` row is the project's own, in ``signoff/azota.toml``, so that
 review finding T1 is held at every corner.
 
-A hand calculation of the time constant, Chold/gm_null, uses the hold
+A hand calculation of the time constant, Chold/gm_null, takes the hold
 capacitance from an AC run of one MiM unit and gm_null from the operating
-point of half a. It gives 1.54, 2.01 and 1.19 µs at tt, ss/85 °C and
-ff/−20 °C, against 1.53 and 1.64, 2.01 and 1.98, and 1.21 and 1.26 µs for halves a and b from the ``settle`` bench.
-``tests/cases/test_azota_settle.py`` repeats the comparison at tt.
+point of half a. ``tests/cases/test_azota_settle.py`` makes it at each corner
+and holds the ``settle`` bench to it within 15 %.
+
+.. list-table:: Nulling time constant, ``tests/cases/test_azota_settle.py``
+   :header-rows: 1
+
+   * - corner
+     - Chold (pF)
+     - gm_null (µS)
+     - Chold/gm_null (µs)
+     - bench, half a and half b (µs)
+   * - tt
+     - 1.200
+     - 0.780
+     - 1.54
+     - 1.53, 1.64
+   * - ss_hot
+     - 1.389
+     - 0.692
+     - 2.01
+     - 2.01, 1.98
+   * - ff_cold
+     - 1.028
+     - 0.864
+     - 1.19
+     - 1.21, 1.26
 
 The kT/C noise of the hold capacitor
 ------------------------------------

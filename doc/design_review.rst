@@ -385,5 +385,5 @@ the OTA was designed. ``doc/azota.rst`` gives the figures of each run.
      - The project's ``settle`` row in ``signoff/azota.toml``, at least five
        time constants per null phase at three corners, and
        ``tests/cases/test_azota_settle.py``, which holds the bench's time
-       constant to Chold/gm_null within 15 % at tt. The channel's loop-gain
+       constant to Chold/gm_null within 15 % at each corner. The channel's loop-gain
        check and its offset row follow once the OTA is in the channel.

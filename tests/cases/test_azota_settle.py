@@ -9,15 +9,14 @@ import pytest
 from gazlet import schematics
 from gazlet.benches import models
 
-# Corner of the comparison, and its tolerance. The bench's time constant also carries the
-# capacitance of half_out and the hold switch, a few percent of Chold.
+# Tolerance of the comparison. The bench's time constant also carries the capacitance of
+# half_out and the hold switch, a few percent of Chold.
 ROOT = Path(__file__).resolve().parents[2]
-CORNER = "tt"
 TOLERANCE = 0.15
 
 # Operating point of half a while it nulls, and one MiM unit driven at 1 MHz
 HAND = """Xdut inp out out clk ibias vdd 0 {phases} hold_a hold_b gazlet_azota
-Vdd vdd 0 1.8
+Vdd vdd 0 {{vdd}}
 Vinp inp 0 0.9
 Ibias vdd ibias 5u
 Vclk clk 0 0
@@ -56,14 +55,15 @@ def figures(output, names):
     return found
 
 
-def test_time_constant_matches_hold_over_gm(azota_build, tmp_path):
-    """Hold the settle bench's time constants at tt to Chold/gm_null within 15 %."""
-    corner = corner_table(CORNER)
+@pytest.mark.parametrize("corner_name", ["tt", "ss_hot", "ff_cold"])
+def test_time_constant_matches_hold_over_gm(azota_build, tmp_path, corner_name):
+    """Hold the settle bench's time constants at a corner to Chold/gm_null within 15 %."""
+    corner = corner_table(corner_name)
     netlist = azota_build / "spice/gazlet_azota.spice"
     parameters = schematics.read_parameters(schematics.BLOCKS / "azota.toml")
 
     # Run the settle bench as signoff would, with the models and the cell in front
-    print(f"running the settle bench at {CORNER}")
+    print(f"running the settle bench at {corner_name}")
     bench = (azota_build / "bench/azota_settle.sp").read_text()
     text = "\n".join([*models.header(corner, "settle bench"), f".include {netlist}", bench])
     folder = tmp_path / "bench"
@@ -71,13 +71,13 @@ def test_time_constant_matches_hold_over_gm(azota_build, tmp_path):
     measured = figures(models.run(folder, "settle", text), ["tau_a_us", "tau_b_us", "time_constants"])
 
     # Work out Chold/gm_null from the operating point and one MiM unit
-    print(f"running the operating point and one MiM unit at {CORNER}")
+    print(f"running the operating point and one MiM unit at {corner_name}")
     text = "\n".join([*models.header(corner, "nulling time constant"), f".include {netlist}",
                       HAND.format(phases=PHASES, unit=parameters["mim_unit"])])
     hand = figures(models.run(tmp_path, "hand", text), ["gm_null", "unit_capacitance"])
     hold = parameters["hold_units"] * hand["unit_capacitance"]
     expected_us = 1e6 * hold / hand["gm_null"]
-    print(f"Chold {hold * 1e12:.3f} pF, gm_null {hand['gm_null'] * 1e6:.3f} uS, Chold/gm_null "
+    print(f"{corner_name}: Chold {hold * 1e12:.3f} pF, gm_null {hand['gm_null'] * 1e6:.3f} uS, Chold/gm_null "
           f"{expected_us:.3f} us; bench {measured['tau_a_us']:.3f} and {measured['tau_b_us']:.3f} us, "
           f"{measured['time_constants']:.1f} time constants")
 
