@@ -14,6 +14,7 @@ The first release holds the primitives, a charge readout channel for capacitive 
 | xschem 3.4 | netlists the channel and OTA schematics and their benches during the build |
 | the sky130A kit under `$PDK_ROOT` | device models and rule decks |
 | `patch` | plants each deliberate test bug in a copy of the project, for `signoff` and the tests |
+| matplotlib, from `pip install -e '.[doc]'` | only to redraw the figures of the user guides with `doc/scripts/`; the build and the tests do not need it |
 
 `signoff` is a tool the project needs but does not hold. Its last line gives the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
