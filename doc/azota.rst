@@ -436,6 +436,10 @@ Where the design departs from the plan
 
 - The nulling pair is a long device of its own, at 0.12 of the main pair's
   gm, so that it covers the offset of every sample.
+- Precharge is not a phase of its own. A half's ``select`` phase rises 71 to
+  111 ns before the other half's ``amplify`` phase falls (``precharge_ns`` of
+  the ``clock`` bench), and that lead is the precharge. The clock generator makes it as
+  ``precharge_a`` and ``precharge_b`` inside ``gazlet_azota_clock``.
 - A nulling half shorts its main gates to ``inp``. Only the inverting main
   gate has switches, and the non-inverting gate stays on ``inp``.
 - The nulling pair compares the hold node with ``vnull``, a pfet diode. A
