@@ -341,6 +341,12 @@ time step.
 The ``settle`` row is the project's own, in ``signoff/azota.toml``, so that
 review finding T1 is held at every corner.
 
+The ``clock`` bench takes a maximum step of 5 ns with ``trtol=1``. An
+exploratory run of the same deck with a 0.5 ns step at ff/−20 °C, not held in
+the repository, read a gap of 5.94 ns against the bench's 5.80 ns, a
+precharge of 71.03 against 70.94 ns and the same power, and took six times as
+long.
+
 A hand calculation of the time constant, Chold/gm_null, takes the hold
 capacitance from an AC run of one MiM unit and gm_null from the operating
 point of half a. ``tests/cases/test_azota_settle.py`` makes it at each corner
