@@ -248,12 +248,35 @@ def plain(name):
     return re.sub(r"[^A-Za-z0-9_]", "_", name)
 
 
+def subcircuits(text, source):
+    """Return {name: (ports, instances)} of a netlist's subcircuits, names and ports in lower case.
+
+    Each instance is as instance_fields reads it. A .subckt without a name or defined twice
+    raises InputError.
+    """
+    found, current = {}, None
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise InputError(f"{source}: .subckt without a name")
+            current = words[1].lower()
+            if current in found:
+                raise InputError(f"{source}: .subckt {words[1]} defined twice")
+            found[current] = ([word.lower() for word in words[2:]], [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword and keyword[0] not in ".*":
+            found[current][1].append(instance_fields(line))
+    return found
+
+
 class Netlist:
     """The channel's netlist: a copy to include, with plain instance names, and its flattened kit devices."""
 
     def __init__(self, text, source):
         self.source = source
-        self.subcircuits = {}
         lines, current, renamed = [], None, {}
         for line in text.splitlines():
             words = line.split()
@@ -272,12 +295,7 @@ class Netlist:
 
             # Track subcircuit bounds
             if keyword == ".subckt":
-                if len(words) < 2:
-                    raise InputError(f"{source}: .subckt without a name")
-                current = words[1].lower()
-                if current in self.subcircuits:
-                    raise InputError(f"{source}: .subckt {words[1]} defined twice")
-                self.subcircuits[current] = ([word.lower() for word in words[2:]], [])
+                current = words[1].lower() if len(words) > 1 else ""
             elif keyword == ".ends":
                 current = None
             elif keyword == ".end":
@@ -286,16 +304,7 @@ class Netlist:
         self.text = "\n".join(lines) + "\n"
 
         # Collect each subcircuit's instances
-        current = None
-        for line in logical_lines(self.text):
-            words = line.split()
-            keyword = words[0].lower() if words else ""
-            if keyword == ".subckt":
-                current = words[1].lower()
-            elif keyword == ".ends":
-                current = None
-            elif current is not None and keyword and keyword[0] not in ".*":
-                self.subcircuits[current][1].append(instance_fields(line))
+        self.subcircuits = subcircuits(self.text, source)
 
         # Check the cell and its ports
         if CELL not in self.subcircuits:

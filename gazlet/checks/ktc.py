@@ -78,24 +78,6 @@ def read_netlist(path=NETLIST):
         raise channel.InputError(f"{path}: unreadable ({error})") from None
 
 
-def subcircuits(text, source):
-    """Return {name: (ports, instances)} of a netlist, each instance as channel.instance_fields reads it."""
-    found, current = {}, None
-    for line in schematics.logical_lines(text):
-        words = line.split()
-        keyword = words[0].lower() if words else ""
-        if keyword == ".subckt":
-            if len(words) < 2:
-                raise channel.InputError(f"{source}: .subckt without a name")
-            current = words[1].lower()
-            found[current] = (tuple(word.lower() for word in words[2:]), [])
-        elif keyword == ".ends":
-            current = None
-        elif current is not None and keyword and keyword[0] not in ".*":
-            found[current][1].append(channel.instance_fields(line))
-    return found
-
-
 def size_of(name, parameters, source):
     """Return (w, l) of a kit instance in um."""
     return tuple(channel.number(parameters.get(key, "").strip("'{}"), f"{source}: {name} {key}") for key in "wl")
@@ -106,7 +88,7 @@ def switch_devices(found, source):
     if SWITCH not in found:
         raise channel.InputError(f"{source}: no .subckt {SWITCH}")
     ports, instances = found[SWITCH]
-    if ports != SWITCH_PORTS:
+    if tuple(ports) != SWITCH_PORTS:
         raise channel.InputError(f"{source}: {SWITCH} has ports {' '.join(ports)}, not {' '.join(SWITCH_PORTS)}")
     devices = []
     for name, _, model, parameters in instances:
@@ -153,7 +135,7 @@ def circuit(text, source, sizes):
     The result maps switch_width, switch_length, switch_dummy_width, mim_unit and hold_units to
     their values. A netlist whose switch or hold capacitor has other sizes raises InputError.
     """
-    found = subcircuits(text, source)
+    found = channel.subcircuits(text, source)
     values = {name: channel.size(sizes, name)
               for name in ("switch_width", "switch_length", "switch_dummy_width", "mim_unit")}
     values["hold_units"] = channel.count(sizes, "hold_units")
