@@ -49,8 +49,9 @@ it.
    with a 1 MHz clock. The generator's sequence after an edge takes about
    150 ns, so the picture shows the same edges as the nominal 20 kHz clock.
 
-When ``clk`` rises, half a takes over. ``zero_a`` opens first, ``select_a``
-then precharges half a's output for about 90 ns, ``amplify_b`` and
+When ``clk`` rises, half a takes over. ``zero_a`` opens first, and
+``select_a`` then precharges half a's output, for 88 ns at tt as
+``precharge_ns`` of the ``clock`` bench gives it. ``amplify_b`` and
 ``select_b`` fall, and ``amplify_a`` rises after a gap. ``zero_b`` closes only
 after ``select_b`` has opened. The falling edge runs the same sequence with
 the halves swapped. Each phase that must not overlap another is made by
