@@ -1,4 +1,4 @@
-* Small extracted netlist for tests/cases/test_check_coupling.py, written by hand in the form that
+* Small netlist for tests/cases/test_check_coupling.py, a project-written input in the form that
 * signoff extract writes with parasitics "rc": pieces of a split net are NET__PIECE, one piece keeps
 * the bare name, and capacitors are C lines. Sums from in, in fF: out 0.4, pre 0.295, 0 0.2,
 * untied_substrate 0.1, clk 0.03. Sums from out: vdd 1.0, in 0.4, vss 0.25.

@@ -14,8 +14,8 @@ SMALL = Path(__file__).with_name("coupling_small.spice")
 # Sums of the small netlist from in, in fF, largest first
 FROM_IN = [("out", 0.4), ("pre", 0.295), ("0", 0.2), ("untied_substrate", 0.1), ("clk", 0.03)]
 
-# Coefficients of the nominal variant of sky130A.tech, read by hand from its extraction
-# section: metal4 over metal3 and metal3 over the substrate, aF/um² and aF/um
+# Coefficients of the nominal variant of sky130A.tech, as its extraction section gives them
+# for metal4 over metal3 and metal3 over the substrate, aF/um² and aF/um
 MET4_OVER_MET3 = 84.03
 MET4_EDGE_OVER_MET3 = 70.52
 MET3_EDGE_UNDER_MET4 = 42.64
