@@ -1,6 +1,7 @@
 """Floorplan picture of a built cell"""
 
 import argparse
+import io
 import sys
 import time
 from pathlib import Path
@@ -37,6 +38,9 @@ DPI = 100
 
 # Offsets of a pin's name from its place, in points, tried in turn
 OFFSETS = [(3, 3), (3, -11), (3, 13), (3, -21), (-3, 3), (-3, -11), (3, 23), (3, -31), (-3, 13), (-3, -21)]
+
+# Colours of the written PNG
+COLOURS = 256
 
 # Least and greatest height of the plot area, in inches
 HEIGHTS = (2.5, 9.0)
@@ -90,7 +94,7 @@ def shown(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def label(axis, renderer, name, x, y, placed):
+def write_pin(axis, renderer, name, x, y, placed):
     """Write a pin's name beside its place, at the first offset where it covers no name placed before.
 
     Return the extent of the name in pixels. Pins of a bus or a row of phases lie close together,
@@ -120,6 +124,7 @@ def draw(layers, labels, box, out, title, source):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     from matplotlib.patches import Patch, PathPatch
+    from PIL import Image
 
     # Size the plot area to the cell's shape
     left, bottom, right, top = box
@@ -131,13 +136,15 @@ def draw(layers, labels, box, out, title, source):
 
     # Fill each layer and outline it
     handles = []
-    for name, label, colour, found in layers:
+    for _, legend, colour, found in layers:
         if not found:
             continue
-        axis.add_patch(PathPatch(path_of(found), facecolor=matplotlib.colors.to_rgba(colour, FILL),
-                                 edgecolor=matplotlib.colors.to_rgba(colour, OUTLINE), linewidth=0.4))
+        # Add the patch as a plain artist: add_patch would walk every vertex for the limits, which
+        # takes seconds on a large cell, and the limits are set from the cell's box instead.
+        axis.add_artist(PathPatch(path_of(found), facecolor=matplotlib.colors.to_rgba(colour, FILL),
+                                  edgecolor=matplotlib.colors.to_rgba(colour, OUTLINE), linewidth=0.4))
         handles.append(Patch(facecolor=matplotlib.colors.to_rgba(colour, FILL * 2),
-                             edgecolor=colour, linewidth=0.6, label=label))
+                             edgecolor=colour, linewidth=0.6, label=legend))
 
     # Frame the cell in um with a little margin
     margin = 0.03 * max(width, height)
@@ -150,15 +157,24 @@ def draw(layers, labels, box, out, title, source):
     placed = []
     for name, x, y in labels:
         axis.plot(x, y, marker="+", color="black", markersize=4, markeredgewidth=0.6)
-        placed.append(label(axis, renderer, name, x, y, placed))
+        placed.append(write_pin(axis, renderer, name, x, y, placed))
+
+    # Label the plot and stamp it
     axis.set_xlabel("x (um)", fontsize=8)
     axis.set_ylabel("y (um)", fontsize=8)
     axis.tick_params(labelsize=7)
     axis.set_title(title, fontsize=10)
     axis.legend(handles=handles, loc="upper left", bbox_to_anchor=(1.02, 1.0), fontsize=7, frameon=False)
     figure.text(0.01, 0.01, f"Drawn by doc/scripts/floorplan.py from {source}", fontsize=6)
-    figure.savefig(out, dpi=DPI, pil_kwargs={"optimize": True})
+
+    # Write the picture with a palette of 256 colours, which keeps a large cell's PNG small. Pillow
+    # comes with matplotlib.
+    buffer = io.BytesIO()
+    figure.savefig(buffer, dpi=DPI, format="png")
     plt.close(figure)
+    buffer.seek(0)
+    with Image.open(buffer) as picture:
+        picture.convert("RGB").quantize(colors=COLOURS).save(out, format="PNG", optimize=True)
 
 
 def main(argv=None):
@@ -176,6 +192,11 @@ def main(argv=None):
               file=sys.stderr)
         return 2
 
+    # Check the output folder before the work
+    if not arguments.png.resolve().parent.is_dir():
+        print(f"floorplan: no folder {arguments.png.parent} to write {arguments.png.name} in", file=sys.stderr)
+        return 2
+
     # Read the cell
     started = time.monotonic()
     print(f"reading {arguments.gds}", flush=True)
@@ -187,10 +208,10 @@ def main(argv=None):
 
     # Merge each layer
     layers = []
-    for name, label, colour in LAYERS:
+    for name, legend, colour in LAYERS:
         found, count = polygons(layout, cell, name)
         print(f"{name}: {count} shapes merged into {len(found)} polygons", flush=True)
-        layers.append((name, label, colour, found))
+        layers.append((name, legend, colour, found))
     if not any(found for *_, found in layers):
         print(f"floorplan: {arguments.gds} holds no shape on any layer of the picture", file=sys.stderr)
         return 2

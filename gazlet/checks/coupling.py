@@ -34,7 +34,8 @@ MULTIPLIER = "m"
 FEMTO = 1e15
 ATTO_PER_FEMTO = 1e3
 
-# Magic's type lists of the extraction section, by the project's layer names
+# Magic's type lists of the extraction section by the project's layer names, and the name of
+# the substrate
 TYPES = {
     "*poly": "poly", "allpolynonres": "poly",
     "allactivenonfet": "diff", "allactive": "diff",
@@ -113,7 +114,8 @@ def parse(text, source="netlist"):
     """Return the Netlist of the text of a flat extracted netlist.
 
     A line that is no comment, dot card or element of a known letter raises CouplingError, as do a
-    capacitor without two nodes and a value and a netlist with more than one subcircuit.
+    capacitor without two nodes and a value, an .include or .lib, a netlist with more than one
+    subcircuit and one without any capacitor.
     """
     names, pieces, capacitors = {}, {}, []
     subcircuits = 0
@@ -141,6 +143,8 @@ def parse(text, source="netlist"):
                 for word in words[2:]:
                     if "=" not in word:
                         node(word)
+            elif card in (".include", ".inc", ".lib"):
+                raise CouplingError(f"{where}: {words[0]} is not followed; give a flat netlist: {line}")
             continue
 
         # Read an instance's nodes; the last word before its parameters is the subcircuit
@@ -169,6 +173,9 @@ def parse(text, source="netlist"):
                 farads *= value(setting, f"{where}: {line}")
             capacitors.append((*nets, farads))
 
+    # Refuse a netlist without parasitics, such as the schematic's
+    if not capacitors:
+        raise CouplingError(f"{source}: no capacitor; give the netlist that signoff extract writes")
     return Netlist(source, names, tuple(capacitors), {net: len(found) for net, found in pieces.items()})
 
 
@@ -353,7 +360,8 @@ def read_coefficients(path=None, variant=""):
                 if len(words) not in (4, 6):
                     raise CouplingError(f"{where}: {keyword} needs 3 or 5 fields: {line.strip()}")
                 below = SUBSTRATE if len(words) == 4 else layer(words[3])
-                store(area if keyword == "defaultareacap" else fringe, (layer(words[1]), below), float(words[-1]), where)
+                store(area if keyword == "defaultareacap" else fringe, (layer(words[1]), below),
+                      float(words[-1]), where)
             elif keyword in ("defaultoverlap", "defaultsideoverlap"):
                 if len(words) != 6:
                     raise CouplingError(f"{where}: {keyword} needs 5 fields: {line.strip()}")
@@ -367,6 +375,7 @@ def read_coefficients(path=None, variant=""):
         except ValueError:
             raise CouplingError(f"{where}: not a number in {line.strip()}") from None
 
+    # Refuse a style that gave nothing to read
     if style is None:
         raise CouplingError(f"{path}: no extraction style")
     if units != "microns":

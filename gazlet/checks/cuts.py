@@ -29,7 +29,7 @@ UNLABELLED = "(unlabelled)"
 
 
 class CensusError(ValueError):
-    """A drawing whose cuts cannot be counted."""
+    """A GDS file that cannot be read, or a drawing whose cuts cannot be counted."""
 
 
 @dataclass(frozen=True)

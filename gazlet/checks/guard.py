@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from gazlet import tech
+from gazlet.checks import cuts
 
 # Input pin text
 PIN = "in"
@@ -33,28 +34,14 @@ JOINS = (
 TEXT_LAYERS = {pair: metal for table in (tech.LABEL_LAYERS, tech.PIN_LAYERS) for metal, pair in table.items()}
 
 
-class GuardError(ValueError):
-    """A layout that the check cannot read."""
-
-
 def read(path):
     """Read a GDS file; return its layout, its one top cell flattened, and the texts the top cell holds itself.
 
     The texts are taken before the flattening, so that a label inside a placed cell is no top pin.
-    They are (metal, db.Text) pairs.
+    They are (metal, db.Text) pairs. A missing or unreadable file, or one without exactly one top
+    cell, raises cuts.CensusError from the cut census's reader.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise GuardError(f"{path}: no such GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise GuardError(f"{path}: not a readable GDS file ({error})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise GuardError(f"{path}: {len(tops)} top cells, not one")
-    top = tops[0]
+    layout, top = cuts.read(path)
 
     # Collect the top cell's own texts
     texts = []
@@ -228,7 +215,7 @@ def check(path, report=print):
     try:
         layout, top, texts = read(path)
         found = regions(layout, top)
-    except GuardError as error:
+    except cuts.CensusError as error:
         result(f"ERROR guard: {error}")
         return 2, results
 
@@ -281,6 +268,7 @@ def check(path, report=print):
 
 
 def main(argv=None):
+    """Run the check on the GDS named on the command line and return its exit status."""
     parser = argparse.ArgumentParser(description="Check the guard ring and deep n-well around the gates on the in pin.")
     parser.add_argument("gds", type=Path, help="GDS file with one top cell")
     arguments = parser.parse_args(argv)

@@ -147,6 +147,21 @@ def test_second_subcircuit_exits_2(tmp_path, capsys):
     assert code == 2 and "second .subckt" in err
 
 
+def test_netlist_without_capacitors_exits_2(tmp_path, capsys):
+    netlist = tmp_path / "schematic.spice"
+    kept = [line for line in SMALL.read_text().splitlines() if not line.startswith(("C", "+ clk"))]
+    netlist.write_text("\n".join(kept) + "\n")
+    code, _, err = run(capsys, netlist, "--from", "in")
+    assert code == 2 and "no capacitor" in err
+
+
+def test_included_file_exits_2(tmp_path, capsys):
+    netlist = tmp_path / "including.spice"
+    netlist.write_text(SMALL.read_text().replace(".ends", ".include more_parasitics.spice\n.ends"))
+    code, _, err = run(capsys, netlist, "--from", "in")
+    assert code == 2 and ".include" in err
+
+
 @pytest.mark.parametrize("argv", [["--from", "inn"], ["--from", "in", "--bound", "prez=0.5"],
                                   ["--from", "in", "--bound", "in=0.5"]])
 def test_unknown_net_exits_2(capsys, argv):

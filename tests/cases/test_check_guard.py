@@ -22,17 +22,17 @@ BOTTOM = -5000
 SLICE = 500
 
 
-def bus(drawing, net, layer=(68, 16)):
-    """Return the pin boxes of a net on a pin layer, from the left."""
-    points = [shape.text for shape in drawing.cell.shapes(drawing.layout.layer(*tech.LABEL_LAYERS["met1"])).each()
-              if shape.is_text() and shape.text.string == net]
-    boxes = [box for box in drawing.boxes[layer]
+def bus(drawing, net):
+    """Return the met1 pin boxes of a net, from the left."""
+    labels = drawing.cell.shapes(drawing.layout.layer(*tech.LABEL_LAYERS["met1"]))
+    points = [shape.text for shape in labels.each() if shape.is_text() and shape.text.string == net]
+    boxes = [box for box in drawing.boxes[tech.PIN_LAYERS["met1"]]
              if any(box.left <= text.x <= box.right and box.bottom <= text.y <= box.top for text in points)]
     return sorted(boxes, key=lambda box: box.left)
 
 
 def riser(drawing, box, end, x=None):
-    """Draw a met1 pad on a met1 bus, a via1 in it and a met2 riser from it to the height end."""
+    """Draw a met1 pad on a met1 bus, a via1 in it and a met2 riser from it to the height end; return its x."""
     x = box.centre[0] if x is None else x
     if end > box.top:
         pad = Box(x - 150, box.bottom, x + 150, box.bottom + 340)
@@ -52,8 +52,12 @@ def island_drawing(net="G", label=True, bare=None):
     """
     drawing = Drawing("test_guard")
     drawing.place(grid.draw(ISLAND))
-    end = BOTTOM if net == "S" else TOP
-    xs = [riser(drawing, bus(drawing, net)[0], end, x=300 if net == "S" else None)]
+
+    # Run the gate riser up, and the source riser down left of the drain's met2 bus
+    if net == "S":
+        end, xs = BOTTOM, [riser(drawing, bus(drawing, "S")[0], BOTTOM, x=300)]
+    else:
+        end, xs = TOP, [riser(drawing, bus(drawing, net)[0], TOP)]
 
     # Place the bare nfet and join its gate
     if bare:
@@ -62,9 +66,11 @@ def island_drawing(net="G", label=True, bare=None):
         drawing.place(grid.draw(BARE), dx=dx)
         gates = bus(drawing, "G")
         xs.append(riser(drawing, gates[-1] if bare == "right" else gates[0], TOP))
+
+    # Join the risers at the in pin
     if label:
-        wire = Box(min(xs) - 400, end - 500, max(xs) + 400, end) if end > 0 else Box(min(xs) - 400, end, max(xs) + 400, end + 500)
-        pin(drawing, "met2", "in", wire)
+        bottom = end - 500 if end > 0 else end
+        pin(drawing, "met2", "in", Box(min(xs) - 400, bottom, max(xs) + 400, bottom + 500))
     return drawing
 
 
@@ -135,7 +141,7 @@ def intact(tmp_path_factory):
 
 def test_intact_island_passes(intact):
     print("intact island, in wired to its gate bus on met2: expect exit 0", flush=True)
-    code, lines, named = run(intact)
+    code, lines, _ = run(intact)
     assert code == 0
     assert lines[-1].startswith("PASS guard: all 4 gates")
 
@@ -157,6 +163,8 @@ def test_deleted_ptap_ring_fails(intact, tmp_path):
 def test_gap_in_ptap_ring_fails(intact, tmp_path, gap):
     print(f"{gap} nm slice of tap removed across the right side of the p-tap ring: expect the p-tap ring named",
           flush=True)
+
+    # Cut the right side from inside the ring to past its outer edge
     left, bottom, right, top = (round(value * 1000) for value in ISLAND.ptap_ring.inner)
     middle = (bottom + top) // 2
     width = round(ISLAND.ptap_width * 1000)
@@ -278,6 +286,18 @@ def test_garbled_file_cannot_run(intact, tmp_path, kind):
     assert "not a readable GDS file" in lines[-1]
 
 
+def test_file_with_two_top_cells_cannot_run(tmp_path):
+    print("GDS with two top cells: expect exit 2", flush=True)
+    layout = db.Layout()
+    layout.create_cell("first")
+    layout.create_cell("second")
+    path = tmp_path / "two_tops.gds"
+    layout.write(str(path))
+    code, lines = guard.check(path)
+    assert code == 2
+    assert "2 top cells, not one" in lines[-1]
+
+
 # Input pin and net
 
 def test_layout_without_in_pin_fails(tmp_path):
@@ -303,12 +323,15 @@ def test_hierarchy_is_flattened_and_only_top_labels_count(intact, tmp_path, labe
     where = "in the top cell" if label_in_top else "inside the placed cell"
     print(f"island moved into a placed cell, moved by (10, 5) um, with the in label {where}: expect "
           f"{'a pass' if label_in_top else 'the pin named'}", flush=True)
+    # Move every shape into a placed cell
     layers = Edit(intact)
     child = layers.layout.create_cell("test_guard_island")
     for index in layers.layout.layer_indexes():
         child.shapes(index).insert(layers.top.shapes(index))
         layers.top.shapes(index).clear()
     layers.top.insert(db.CellInstArray(child.cell_index(), db.Trans(db.Vector(10000, 5000))))
+
+    # Move the in label back up
     if label_in_top:
         index = layers.layout.layer(*tech.LABEL_LAYERS["met2"])
         [label] = [shape for shape in child.shapes(index).each() if shape.is_text() and shape.text.string == "in"]
@@ -338,9 +361,13 @@ def test_flood_stops_at_a_mim_capacitor(tmp_path, via3_on_capm, reached):
     drawing = Drawing("test_guard")
     drawing.place(grid.draw(BARE))
     x = riser(drawing, bus(drawing, "G")[0], 4000)
+
+    # Wire the gate to the met3 plate
     drawing.rect("met2", Box(x - 300, 3600, x + 300, 4200))
     drawing.rect("via2", Box(x - 100, 3800, x + 100, 4000))
     drawing.rect("met3", Box(x - 2000, 3500, x + 3000, 8500))
+
+    # Draw the top plate and its via3
     drawing.rect("capm", Box(x - 1500, 5000, x + 1500, 8000))
     cut_x = x if via3_on_capm else x + 2300
     drawing.rect("via3", Box(cut_x - 100, 6400, cut_x + 100, 6600))
@@ -356,10 +383,14 @@ def test_flood_stops_at_a_poly_resistor(tmp_path, marked, reached):
           f"gate strap: expect the gate {'reached' if reached else 'not reached'}", flush=True)
     drawing = Drawing("test_guard")
     drawing.place(grid.draw(BARE))
+
+    # Run poly out of the gate strap, through the body marker
     strap = max(drawing.boxes["poly"], key=lambda box: box.width)
     drawing.rect("poly", Box(strap.right, strap.bottom, strap.right + 4500, strap.top))
     if marked:
         drawing.rect("poly_resistor", Box(strap.right + 1000, strap.bottom - 50, strap.right + 3000, strap.top + 50))
+
+    # Contact the far head up to met1
     head = strap.right + 4250
     middle = (strap.bottom + strap.top) // 2
     middle -= middle % tech.GRID_NM
