@@ -59,7 +59,7 @@ its run printed.
        substrate unseen. The mos bench, which ties ``B`` and the substrate to
        the same 0 V.
      - ``test_island.py::test_dnwell_encloses_both_rings_and_the_device`` and
-       ``test_nwell_ring_sits_on_the_dnwell_edge`` on both grid islands. The
+       ``test_nwell_ring_sits_on_the_dnwell_edge`` on every grid island. The
        guard check (``gazlet:check:guard``, pending) is meant to cover the
        channel's input device.
      - None, for the reason in the second column.
@@ -77,18 +77,21 @@ its run printed.
        segment's third terminal on ``B``.
      - Half or twice the segments for the same body move ``r_error_pct`` by
        +0.145 %, −0.018 % and −0.081 % for the 0.35, 0.69 and 1.41 µm grid
-       resistors at tt, against a limit of ±5 %.
+       resistors at tt, and by −0.043 %, −0.055 % and +0.006 % for the
+       readout channel's three, against a limit of ±5 %.
    * - P5
      - A common-centroid pair whose drain wiring differs between ``DA`` and
        ``DB``.
      - LVS. The pair bench, which measures a DC offset with equal loads, so
        that the drain wiring acts only through the output conductance.
-     - ``test_pair.py::test_both_devices_have_alike_wiring`` checks on both
-       grid pairs that ``DA`` and ``DB``, and ``GA`` and ``GB``, have the same
+     - ``test_pair.py::test_both_devices_have_alike_wiring`` checks on every
+       grid pair that ``DA`` and ``DB``, and ``GA`` and ``GB``, have the same
        cuts on each layer and the same drawn area on each metal.
      - Extra resistance in ``DA`` moves ``offset_mv`` by 6.6e-5 mV/Ω on the
        nfet pair and −1.56e-4 mV/Ω on the pfet pair at tt. The ±0.5 mV limit
-       takes about 7.5 and 3.2 kΩ.
+       takes about 7.5 and 3.2 kΩ. The readout channel's pairs move by
+       2.62e-4 mV/Ω (8 fingers of 4/0.5 µm) and 5.9e-5 mV/Ω (2 fingers of
+       2/1 µm), and the limit takes about 1.9 and 8.4 kΩ.
    * - P6
      - A switch whose dummies cancel the held step only under an exact
        complementary clock, or that moves net charge over a whole clock

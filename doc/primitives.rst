@@ -936,7 +936,11 @@ Signed-off grid
 
 ``gazlet.grid`` lists the cells that ``signoff/primitives.toml`` signs off.
 ``make layouts`` writes each one. Each cell must pass the kit's KLayout deck,
-Magic's full rules, LVS and extraction.
+Magic's full rules, LVS and extraction. Besides the first points of each
+primitive, the grid holds every size that the readout channel's layout
+uses: the two-finger MOS arrays from ``gazlet_nfet_w10_l0p2_f2`` on, the
+finger size of the input device in an island, two nfet pairs, three
+resistors and a MiM array of one group.
 
 .. list-table::
    :header-rows: 1
@@ -956,6 +960,32 @@ Magic's full rules, LVS and extraction.
      - pfet, W 1 µm, L 0.5 µm, 4 fingers, end dummies
    * - ``gazlet_pfet_w2_l1_f8``
      - pfet, W 2 µm, L 1 µm, 8 fingers, gate strap at the bottom
+   * - ``gazlet_nfet_w10_l0p2_f2``
+     - nfet, W 10 µm, L 0.2 µm, 2 fingers
+   * - ``gazlet_nfet_w10_l1_f2``
+     - nfet, W 10 µm, L 1 µm, 2 fingers
+   * - ``gazlet_nfet_w2_l2_f2``
+     - nfet, W 2 µm, L 2 µm, 2 fingers
+   * - ``gazlet_nfet_w2_l4_f2``
+     - nfet, W 2 µm, L 4 µm, 2 fingers
+   * - ``gazlet_nfet_w0p5_l20_f2``
+     - nfet, W 0.5 µm, L 20 µm, 2 fingers
+   * - ``gazlet_pfet_w2_l3_f2``
+     - pfet, W 2 µm, L 3 µm, 2 fingers
+   * - ``gazlet_pfet_w4_l1_f2``
+     - pfet, W 4 µm, L 1 µm, 2 fingers
+   * - ``gazlet_pfet_w0p42_l8_f2``
+     - pfet, W 0.42 µm, L 8 µm, 2 fingers
+   * - ``gazlet_pfet_w0p42_l4_f2``
+     - pfet, W 0.42 µm, L 4 µm, 2 fingers
+   * - ``gazlet_pfet_w2_l4_f2``
+     - pfet, W 2 µm, L 4 µm, 2 fingers
+   * - ``gazlet_pfet_w2_l2_f2``
+     - pfet, W 2 µm, L 2 µm, 2 fingers
+   * - ``gazlet_pfet_w4_l2_f2``
+     - pfet, W 4 µm, L 2 µm, 2 fingers
+   * - ``gazlet_pfet_w4_l0p3_f2``
+     - pfet, W 4 µm, L 0.3 µm, 2 fingers
    * - ``gazlet_ptap_ring_w0p41``
      - p-tap ring, width 0.41 µm, pitch 0.36 µm, around an nfet 1/0.15 µm
    * - ``gazlet_ptap_ring_w0p8``
@@ -972,6 +1002,9 @@ Magic's full rules, LVS and extraction.
    * - ``gazlet_dnw_island_w2_l0p5_f4``
      - deep n-well island, n-well ring 1.2 µm, p-tap ring 0.8 µm, pitch
        0.5 µm, around an nfet of 4 fingers of 2/0.5 µm, 0.5 µm margin
+   * - ``gazlet_dnw_island_w2p5_l0p15_f2``
+     - deep n-well island, n-well ring 1.2 µm, p-tap ring 0.8 µm, pitch
+       0.5 µm, around an nfet of 2 fingers of 2.5/0.15 µm, 0.5 µm margin
    * - ``gazlet_nmirror_w2_l1_1to1``
      - nfet mirror 1:1, fingers 2/1 µm, 2 reference units, units BAAB
    * - ``gazlet_nmirror_w2_l1_1to2``
@@ -988,6 +1021,11 @@ Magic's full rules, LVS and extraction.
      - nfet pair, fingers 2/0.5 µm, 2 fingers a device, rows AB and BA
    * - ``gazlet_ppair_w2_l0p5_f4``
      - pfet pair, fingers 2/0.5 µm, 4 fingers a device, rows ABBA and BAAB
+   * - ``gazlet_npair_w4_l0p5_f8``
+     - nfet pair, fingers 4/0.5 µm, 8 fingers a device, rows ABBAABBA and
+       BAABBAAB
+   * - ``gazlet_npair_w2_l1_f2``
+     - nfet pair, fingers 2/1 µm, 2 fingers a device, rows AB and BA
    * - ``gazlet_switch_w0p84_l0p15``
      - switch, main devices 0.84/0.15 µm, dummies 0.42/0.15 µm
    * - ``gazlet_switch_w2_l0p15``
@@ -998,6 +1036,12 @@ Magic's full rules, LVS and extraction.
      - resistor, W 0.69 µm, 3 segments of 5 µm, 21.7 squares
    * - ``gazlet_xres_w1p41_l20_s2``
      - resistor, W 1.41 µm, 2 segments of 20 µm, 28.4 squares
+   * - ``gazlet_xres_w0p35_l68_s4``
+     - resistor, W 0.35 µm, 4 segments of 68 µm, 777.1 squares
+   * - ``gazlet_xres_w0p35_l53_s4``
+     - resistor, W 0.35 µm, 4 segments of 53 µm, 605.7 squares
+   * - ``gazlet_xres_w0p69_l8_s4``
+     - resistor, W 0.69 µm, 4 segments of 8 µm, 46.4 squares
    * - ``gazlet_mimcap_u4p85_2x2_g2``
      - MiM array, units 4.85 µm, 2 × 2, groups A 2 and B 2, units AB BA
    * - ``gazlet_mimcap_u4p85_3x3_g2``
@@ -1005,6 +1049,8 @@ Magic's full rules, LVS and extraction.
    * - ``gazlet_mimcap_u4p85_3x3_g3``
      - MiM array, units 4.85 µm, 3 × 3, groups A 1, B 4 and C 4, units BCB
        CAC BCB
+   * - ``gazlet_mimcap_u4p85_2x2_g1``
+     - MiM array, units 4.85 µm, 2 × 2, group A 4, units AA AA
 
 The mos bench
 ~~~~~~~~~~~~~
@@ -1065,6 +1111,58 @@ the wells cost nothing in this bench.
      - −0.03
      - −0.11
      - −0.01
+   * - ``gazlet_nfet_w10_l0p2_f2``
+     - −3.73
+     - −3.21
+     - −4.32
+   * - ``gazlet_nfet_w10_l1_f2``
+     - −1.04
+     - −0.88
+     - −1.24
+   * - ``gazlet_nfet_w2_l2_f2``
+     - −0.46
+     - −0.38
+     - −0.55
+   * - ``gazlet_nfet_w2_l4_f2``
+     - −0.24
+     - −0.20
+     - −0.29
+   * - ``gazlet_nfet_w0p5_l20_f2``
+     - −0.05
+     - −0.04
+     - −0.07
+   * - ``gazlet_pfet_w2_l3_f2``
+     - −0.00
+     - −0.02
+     - −0.00
+   * - ``gazlet_pfet_w4_l1_f2``
+     - −0.01
+     - −0.05
+     - −0.00
+   * - ``gazlet_pfet_w0p42_l8_f2``
+     - −0.01
+     - −0.02
+     - −0.00
+   * - ``gazlet_pfet_w0p42_l4_f2``
+     - −0.02
+     - −0.03
+     - −0.01
+   * - ``gazlet_pfet_w2_l4_f2``
+     - −0.00
+     - −0.01
+     - −0.00
+   * - ``gazlet_pfet_w2_l2_f2``
+     - −0.01
+     - −0.03
+     - −0.00
+   * - ``gazlet_pfet_w4_l2_f2``
+     - −0.00
+     - −0.02
+     - −0.00
+   * - ``gazlet_pfet_w4_l0p3_f2``
+     - −0.17
+     - −0.45
+     - −0.05
    * - ``gazlet_ptap_ring_w0p41``
      - −2.80
      - −2.11
@@ -1089,7 +1187,70 @@ the wells cost nothing in this bench.
      - −2.03
      - −1.70
      - −2.44
+   * - ``gazlet_dnw_island_w2p5_l0p15_f2``
+     - −3.67
+     - −2.95
+     - −4.59
 
+The channel's input device is 120 fingers of 2.5/0.15 µm in an island, the
+same 300 µm as the thirty fingers of 10/0.15 µm it replaces. The grid point
+holds two of those fingers, because at 0.9 V the mos bench drew 15 to 24 mA
+through thirty fingers of 10 µm, far more than the device carries in the
+channel.
+
+Fingers of L 0.15 µm lose drain current at a high current density behind
+licons of 185 Ω each, for the reason that the section on one-finger arrays
+gives. The input device uses 2.5 µm fingers because every wider finger of
+L 0.15 µm that was tried missed the ``mos`` row at ff_cold. The signed-off
+point, ``gazlet_dnw_island_w2p5_l0p15_f2``, reads −3.67, −2.95 and −4.59 %
+at tt, ss_hot and ff_cold. The table gives the wider points. Each was run
+through the same sign-off in place of the grid's third island. Every other
+cell of the mos bench read the same in each of these runs, and every other
+MOS array of the grid reads within ±4.4 %.
+
+.. list-table:: Extracted drain current of islands of L 0.15 µm run in place of the grid point, in %
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - fingers
+     - tt
+     - ss_hot
+     - ff_cold
+   * - 30 of 10 µm
+     - −12.2
+     - −10.4
+     - −18.5
+   * - 4 of 10 µm
+     - −6.15
+     - −5.13
+     - −9.73
+   * - 2 of 10 µm
+     - −4.61
+     - −3.80
+     - −7.46
+   * - 1 of 10 µm
+     - −4.36
+     - −3.64
+     - −6.94
+   * - 4 of 5 µm
+     - −5.92
+     - −4.83
+     - −9.33
+   * - 2 of 5 µm
+     - −4.42
+     - −3.56
+     - −7.20
+   * - 2 of 4 µm
+     - −4.11
+     - −3.30
+     - −5.81
+   * - 2 of 3 µm
+     - −4.32
+     - −3.49
+     - −5.35
+
+In the extracted netlist of the run with one finger of 10 µm, the source
+sees 10.5 Ω and the drain 13.5 Ω.
 
 The mirror bench
 ~~~~~~~~~~~~~~~~
@@ -1150,7 +1311,8 @@ point both loads then carry the same current, and the deck prints
 is printed as ``reference_offset_mv``. ``signoff`` judges ``offset_mv``
 against the ``pair`` row, ±0.5 mV.
 
-Both grid pairs read below 10⁻⁸ mV at tt, ss_hot and ff_cold. Every tail
+The grid pairs read below 10⁻⁸ mV at tt, ss_hot and ff_cold, except
+``gazlet_npair_w4_l0p5_f8`` at ff_cold, which reads −2.6 × 10⁻⁷ mV. Every tail
 region carries one A finger and one B finger, so the two devices share all
 their source wiring, and their drain wiring is a mirror image. A 1 % change
 of one bench load reads −0.64 mV on the same bench, which is ΔI/gm.
@@ -1188,7 +1350,8 @@ at 2/0.5 µm, and the last column includes that factor.
      - 4.14
 
 With 40 samples a sigma is known to about ±11 %, so both pairs agree with
-the model's Pelgrom figure.
+the model's Pelgrom figure. The two pairs of the readout channel have not
+been run with mismatch samples.
 
 The switch bench
 ~~~~~~~~~~~~~~~~
@@ -1236,7 +1399,8 @@ and gives 2 fF/µm² at the nominal corner, so one unit is 50.0 fF, and the
 schematic reads 100.0 fF for two units at tt. The extraction adds the
 wiring of each top plate, most of it from the met4 buses and tabs to the
 substrate and some between the buses of two groups. It adds 1.2 to 2.0 fF a
-unit, and the same at every corner, while the MiM capacitance moves with the
+unit in the arrays of two and three groups and 0.6 fF a unit in the array of
+one group, and the same at every corner, while the MiM capacitance moves with the
 corner, so the error is largest at ff_cold. The three-group array, whose
 buses are longest, keeps the least margin, 0.34 % at ff_cold.
 
@@ -1292,6 +1456,12 @@ buses are longest, keeps the least margin, 0.34 % at ff_cold.
      - 207.98 fF
      - 51.99 fF
      - 2.210 fF
+   * - ``gazlet_mimcap_u4p85_2x2_g1``
+     - A
+     - 4
+     - 202.57 fF
+     - 50.64 fF
+     - 2.153 fF
 
 .. list-table:: Extracted capacitance against the schematic devices, in %
    :header-rows: 1
@@ -1337,6 +1507,11 @@ buses are longest, keeps the least margin, 0.34 % at ff_cold.
      - +3.99
      - +3.44
      - +4.66
+   * - ``gazlet_mimcap_u4p85_2x2_g1``
+     - A
+     - +1.29
+     - +1.11
+     - +1.50
 
 Both tables come from ``signoff run signoff/primitives.toml`` on this
 version, read from each corner's
@@ -1386,6 +1561,18 @@ signoff/primitives.toml`` on this version, read from each corner's
      - +0.14
      - +0.12
      - +0.16
+   * - ``gazlet_xres_w0p35_l68_s4``
+     - +0.02
+     - +0.01
+     - +0.02
+   * - ``gazlet_xres_w0p35_l53_s4``
+     - +0.02
+     - +0.02
+     - +0.03
+   * - ``gazlet_xres_w0p69_l8_s4``
+     - +0.34
+     - +0.30
+     - +0.40
 
 Planted fault
 ~~~~~~~~~~~~~

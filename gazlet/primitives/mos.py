@@ -167,6 +167,12 @@ def draw(array, nets=None, diode=None):
     gate_bus = Box(first - half - MET1_END, gate_centre - half - RULES["met1_mcon_enclosure"],
                    last + half + MET1_END, gate_centre + half + RULES["met1_mcon_enclosure"])
     gate_bus = stretched(gate_bus, width=-(-RULES["met1_min_area_nm2"] // gate_bus.height))
+
+    # Reach a diode drain at an end of the array, which lies past the outer gates
+    if diode:
+        ends = [centre for centre in stripes[diode] if not first <= centre <= last]
+        if ends:
+            gate_bus = gate_bus.union(Box(min(ends) - STRIPE // 2, gate_bus.bottom, max(ends) + STRIPE // 2, gate_bus.top))
     if diode:
         drawing.rect("met1", gate_bus)
     else:

@@ -178,9 +178,10 @@ def swapped(cell):
     """Return the same total body in the other segment count, under its own name.
 
     An even count halves, to segments of twice the length, and an odd count doubles, to segments of
-    half the length.
+    half the length. An even count whose doubled length would pass the generator's longest segment
+    doubles as well.
     """
-    if cell.segments % 2:
+    if cell.segments % 2 or 2 * cell.length > resistor.LENGTH_LIMITS[1]:
         segments, length = 2 * cell.segments, cell.length / 2
     else:
         segments, length = cell.segments // 2, 2 * cell.length

@@ -39,6 +39,84 @@
 "G" = { licon = 8, mcon = 8 }
 "S" = { licon = 25, mcon = 25 }
 
+[gazlet_nfet_w10_l0p2_f2]
+"B" = { licon = 3, mcon = 3 }
+"D" = { licon = 29, mcon = 27, via1 = 1 }
+"G" = { licon = 2, mcon = 2 }
+"S" = { licon = 58, mcon = 54 }
+
+[gazlet_nfet_w10_l1_f2]
+"B" = { licon = 8, mcon = 8 }
+"D" = { licon = 29, mcon = 27, via1 = 1 }
+"G" = { licon = 2, mcon = 2 }
+"S" = { licon = 58, mcon = 54 }
+
+[gazlet_nfet_w2_l2_f2]
+"B" = { licon = 14, mcon = 13 }
+"D" = { licon = 5, mcon = 5, via1 = 1 }
+"G" = { licon = 2, mcon = 2 }
+"S" = { licon = 10, mcon = 10 }
+
+[gazlet_nfet_w2_l4_f2]
+"B" = { licon = 25, mcon = 24 }
+"D" = { licon = 5, mcon = 5, via1 = 1 }
+"G" = { licon = 2, mcon = 2 }
+"S" = { licon = 10, mcon = 10 }
+
+[gazlet_nfet_w0p5_l20_f2]
+"B" = { licon = 120, mcon = 113 }
+"D" = { licon = 1, mcon = 1, via1 = 1 }
+"G" = { licon = 2, mcon = 2 }
+"S" = { licon = 2, mcon = 2 }
+
+[gazlet_pfet_w2_l3_f2]
+"B" = { licon = 20, mcon = 19 }
+"D" = { licon = 5, mcon = 5, via1 = 1 }
+"G" = { licon = 2, mcon = 2 }
+"S" = { licon = 10, mcon = 10 }
+
+[gazlet_pfet_w4_l1_f2]
+"B" = { licon = 8, mcon = 8 }
+"D" = { licon = 11, mcon = 10, via1 = 1 }
+"G" = { licon = 2, mcon = 2 }
+"S" = { licon = 22, mcon = 20 }
+
+[gazlet_pfet_w0p42_l8_f2]
+"B" = { licon = 49, mcon = 46 }
+"D" = { licon = 1, mcon = 1, via1 = 1 }
+"G" = { licon = 2, mcon = 2 }
+"S" = { licon = 2, mcon = 2 }
+
+[gazlet_pfet_w0p42_l4_f2]
+"B" = { licon = 25, mcon = 24 }
+"D" = { licon = 1, mcon = 1, via1 = 1 }
+"G" = { licon = 2, mcon = 2 }
+"S" = { licon = 2, mcon = 2 }
+
+[gazlet_pfet_w2_l4_f2]
+"B" = { licon = 25, mcon = 24 }
+"D" = { licon = 5, mcon = 5, via1 = 1 }
+"G" = { licon = 2, mcon = 2 }
+"S" = { licon = 10, mcon = 10 }
+
+[gazlet_pfet_w2_l2_f2]
+"B" = { licon = 14, mcon = 13 }
+"D" = { licon = 5, mcon = 5, via1 = 1 }
+"G" = { licon = 2, mcon = 2 }
+"S" = { licon = 10, mcon = 10 }
+
+[gazlet_pfet_w4_l2_f2]
+"B" = { licon = 14, mcon = 13 }
+"D" = { licon = 11, mcon = 10, via1 = 1 }
+"G" = { licon = 2, mcon = 2 }
+"S" = { licon = 22, mcon = 20 }
+
+[gazlet_pfet_w4_l0p3_f2]
+"B" = { licon = 4, mcon = 4 }
+"D" = { licon = 11, mcon = 10, via1 = 1 }
+"G" = { licon = 2, mcon = 2 }
+"S" = { licon = 22, mcon = 20 }
+
 [gazlet_ptap_ring_w0p41]
 "B" = { licon = 22, mcon = 22 }
 "D" = { licon = 3, mcon = 3, via1 = 1 }
@@ -78,6 +156,13 @@
 "G" = { licon = 4, mcon = 4 }
 "S" = { licon = 15, mcon = 15 }
 "W" = { licon = 62, mcon = 62 }
+
+[gazlet_dnw_island_w2p5_l0p15_f2]
+"B" = { licon = 34, mcon = 34 }
+"D" = { licon = 7, mcon = 7, via1 = 1 }
+"G" = { licon = 2, mcon = 2 }
+"S" = { licon = 14, mcon = 14 }
+"W" = { licon = 54, mcon = 54 }
 
 [gazlet_nmirror_w2_l1_1to1]
 "B" = { licon = 38, mcon = 36 }
@@ -131,6 +216,22 @@
 "GB" = { licon = 4, mcon = 4, via1 = 2, via2 = 2 }
 "S" = { licon = 44, mcon = 44, via1 = 8, via2 = 2 }
 
+[gazlet_npair_w4_l0p5_f8]
+"B" = { licon = 23, mcon = 22 }
+"DA" = { licon = 55, mcon = 50, via1 = 5, via2 = 2 }
+"DB" = { licon = 55, mcon = 50, via1 = 5, via2 = 2 }
+"GA" = { licon = 8, mcon = 8, via1 = 2, via2 = 2 }
+"GB" = { licon = 8, mcon = 8, via1 = 2, via2 = 2 }
+"S" = { licon = 136, mcon = 124, via1 = 12, via2 = 2 }
+
+[gazlet_npair_w2_l1_f2]
+"B" = { licon = 15, mcon = 14 }
+"DA" = { licon = 10, mcon = 10, via1 = 2, via2 = 2 }
+"DB" = { licon = 10, mcon = 10, via1 = 2, via2 = 2 }
+"GA" = { licon = 2, mcon = 2, via1 = 2, via2 = 2 }
+"GB" = { licon = 2, mcon = 2, via1 = 2, via2 = 2 }
+"S" = { licon = 34, mcon = 34, via1 = 6, via2 = 2 }
+
 [gazlet_switch_w0p84_l0p15]
 "CLK" = { licon = 3, mcon = 3, via1 = 3 }
 "CLKB" = { licon = 3, mcon = 3, via1 = 3, via2 = 3 }
@@ -165,6 +266,24 @@
 "N" = { licon = 2, mcon = 18 }
 "P" = { licon = 2, mcon = 18 }
 
+[gazlet_xres_w0p35_l68_s4]
+"(unlabelled)" = { licon = 6 }
+"B" = { licon = 318, mcon = 314 }
+"N" = { licon = 1, mcon = 6 }
+"P" = { licon = 1, mcon = 6 }
+
+[gazlet_xres_w0p35_l53_s4]
+"(unlabelled)" = { licon = 6 }
+"B" = { licon = 258, mcon = 254 }
+"N" = { licon = 1, mcon = 6 }
+"P" = { licon = 1, mcon = 6 }
+
+[gazlet_xres_w0p69_l8_s4]
+"(unlabelled)" = { licon = 6 }
+"B" = { licon = 86, mcon = 82 }
+"N" = { licon = 1, mcon = 6 }
+"P" = { licon = 1, mcon = 6 }
+
 [gazlet_mimcap_u4p85_2x2_g2]
 "BOTTOM_A" = { via2 = 24 }
 "BOTTOM_B" = { via2 = 24 }
@@ -187,3 +306,8 @@
 "TOP_A" = { via3 = 3 }
 "TOP_B" = { via3 = 10 }
 "TOP_C" = { via3 = 18 }
+
+[gazlet_mimcap_u4p85_2x2_g1]
+"BOTTOM_A" = { via2 = 46 }
+"DUMMY" = { via2 = 88, via3 = 48 }
+"TOP_A" = { via3 = 9 }

@@ -164,6 +164,10 @@ def test_slopes_agree_within_the_factor_either_way(study, simulated, calculated,
     (RESISTORS[0], 2, 20.0),
     (RESISTORS[1], 6, 2.5),
     (RESISTORS[2], 1, 40.0),
+    (RESISTORS[3], 8, 34.0),
+    (RESISTORS[5], 2, 16.0),
+    (resistor.Resistor("test_xres_at_limit", 0.35, 50.0, 2), 1, 100.0),
+    (resistor.Resistor("test_xres_past_limit", 0.35, 50.01, 2), 4, 25.005),
 ], ids=lambda value: getattr(value, "name", ""))
 def test_swapped_copy_keeps_width_and_total_length(study, cell, segments, length):
     copy = study.swapped(cell)

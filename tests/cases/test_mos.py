@@ -18,7 +18,7 @@ def array(**changes):
 @pytest.mark.parametrize("name, value", [
     ("w", 0.415), ("w", 100.005),
     ("l", 0.145), ("l", 20.005),
-    ("fingers", 0), ("fingers", 65),
+    ("fingers", 0), ("fingers", 129),
 ])
 def test_just_past_each_limit_names_parameter_and_range(name, value):
     with pytest.raises(ParameterError, match=rf"^{name} must lie from \S+ to \S+"):
@@ -26,7 +26,7 @@ def test_just_past_each_limit_names_parameter_and_range(name, value):
 
 
 @pytest.mark.parametrize("name, value", [("w", 0.42), ("w", 100.0), ("l", 0.15), ("l", 20.0),
-                                         ("fingers", 1), ("fingers", 64)])
+                                         ("fingers", 1), ("fingers", 128)])
 def test_each_limit_itself_is_legal(name, value):
     array(**{name: value})
 

@@ -84,7 +84,7 @@ def test_squares_count_every_live_segment():
 def test_proposed_points_cover_each_width_and_a_long_resistor():
     for point in POINTS:
         print(f"{point.name}: {point.squares:.1f} squares", flush=True)
-    assert sorted(point.w for point in POINTS) == [0.35, 0.69, 1.41]
+    assert sorted({point.w for point in POINTS}) == [0.35, 0.69, 1.41]
     assert max(point.squares for point in POINTS) >= 100
 
 
@@ -121,9 +121,13 @@ def test_drawn_and_schematic_bodies_agree(point):
         assert length == pytest.approx(point.length, abs=1e-9)
 
 
-@pytest.mark.parametrize("point, per_head", [(POINTS[0], 1), (POINTS[1], 1), (POINTS[2], 2)],
-                         ids=[point.name for point in POINTS])
-def test_heads_carry_long_licons(point, per_head):
+# Head licons across each kit width
+PER_HEAD = {0.35: 1, 0.69: 1, 1.41: 2}
+
+
+@pytest.mark.parametrize("point", POINTS, ids=[point.name for point in POINTS])
+def test_heads_carry_long_licons(point):
+    per_head = PER_HEAD[point.w]
     drawing = resistor.draw(point)
     bodies = region(drawing, "poly") & region(drawing, "licon")
     sizes = sorted({(polygon.bbox().width(), polygon.bbox().height()) for polygon in bodies.each()})
