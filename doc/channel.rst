@@ -147,7 +147,7 @@ count in the file. The layout generator will read the same file.
    * - part
      - size
    * - input nfet
-     - 30 fingers of 10/0.15 µm, 110 µA
+     - 120 fingers of 2.5/0.15 µm, 110 µA
    * - regulated cascode
      - 16 fingers of 10/0.2 µm, its gate driven by a booster of 16 fingers of
        10/1 µm from a 0.42/8 µm pfet source
@@ -252,7 +252,9 @@ The channel uses 300 µm, not the 862 µm optimum at 5 pF. At τ = 30 ns the
 sizing run gave about 820 e- for 300 µm at ss_hot, 6 % above that run's
 optimum, with less than half the gate capacitance. A smaller Cgg keeps the preamplifier's loop gain under
 the Rc load higher (review C1), and the device fits a smaller deep n-well
-island.
+island. The input fingers are 2.5 µm wide so that the size is a signed-off
+grid point, ``gazlet_dnw_island_w2p5_l0p15_f2``. Wider fingers of L 0.15 µm
+miss the ``mos`` row at ff_cold, as ``doc/primitives.rst`` describes.
 
 Where the design departs from the plan
 --------------------------------------

@@ -35,3 +35,14 @@ C {lab_pin.sym} 190 490 0 1 {name=l17 lab=bt}
 C {lab_pin.sym} 150 520 0 0 {name=l18 lab=nb}
 C {lab_pin.sym} 190 550 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 190 520 0 1 {name=l20 lab=vss}
+T {End dummies of the pair primitive: gate and source on the tail} 0 370 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 40 420 0 0 {name=buffer_pair_dummy[1:2] W=\{buffer_pair_width\} L=\{buffer_pair_length\} nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 60 390 0 1 {name=l21 lab=b3}
+C {lab_pin.sym} 20 420 0 0 {name=l22 lab=bt}
+C {lab_pin.sym} 60 450 0 1 {name=l23 lab=bt}
+C {lab_pin.sym} 60 420 0 1 {name=l24 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 420 0 0 {name=buffer_pair_output_dummy[1:2] W=\{buffer_pair_width\} L=\{buffer_pair_length\} nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 390 0 1 {name=l25 lab=out}
+C {lab_pin.sym} 280 420 0 0 {name=l26 lab=bt}
+C {lab_pin.sym} 320 450 0 1 {name=l27 lab=bt}
+C {lab_pin.sym} 320 420 0 1 {name=l28 lab=vss}

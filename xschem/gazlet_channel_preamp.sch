@@ -12,7 +12,7 @@ C {ipin.sym} -400 0 0 0 {name=p4 lab=vcpl}
 C {iopin.sym} -400 20 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p6 lab=vss}
 T {Input nfet, regulated nfet cascode} 0 30 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 40 360 0 0 {name=input[1:30] W=\{input_width\} L=\{input_length\} nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 40 360 0 0 {name=input[1:120] W=\{input_width\} L=\{input_length\} nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 60 330 0 1 {name=l1 lab=d1}
 C {lab_pin.sym} 20 360 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 60 390 0 1 {name=l3 lab=vss}

@@ -38,6 +38,17 @@ C {lab_pin.sym} 190 570 0 1 {name=l17 lab=st}
 C {lab_pin.sym} 150 600 0 0 {name=l18 lab=nb}
 C {lab_pin.sym} 190 630 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 190 600 0 1 {name=l20 lab=vss}
+T {End dummies of the pair primitive: gate and source on the tail} 0 410 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 40 470 0 0 {name=shaper_pair_dummy[1:2] W=\{shaper_pair_width\} L=\{shaper_pair_length\} nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 60 440 0 1 {name=l31 lab=s3}
+C {lab_pin.sym} 20 470 0 0 {name=l32 lab=st}
+C {lab_pin.sym} 60 500 0 1 {name=l33 lab=st}
+C {lab_pin.sym} 60 470 0 1 {name=l34 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 470 0 0 {name=shaper_pair_output_dummy[1:2] W=\{shaper_pair_width\} L=\{shaper_pair_length\} nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 440 0 1 {name=l35 lab=s4}
+C {lab_pin.sym} 280 470 0 0 {name=l36 lab=st}
+C {lab_pin.sym} 320 500 0 1 {name=l37 lab=st}
+C {lab_pin.sym} 320 470 0 1 {name=l38 lab=vss}
 T {Second stage and Miller capacitor} 600 30 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 120 0 0 {name=shaper_driver[1:8] W=\{shaper_driver_width\} L=\{shaper_driver_length\} nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 150 0 1 {name=l21 lab=out}

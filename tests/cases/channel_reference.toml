@@ -1,4 +1,7 @@
 # Written by tests/cases/write_channel_reference.py from channel_reference3.spice
+# Edited since for the pair primitive's eight end dummies: four nfets of each pair size, their
+# bodies on vss and the two buffer output-side drains on blrb. Edited again for the input nfet
+# of 120 fingers of 2.5/0.15 um in place of 30 of 10/0.15 um, on the same nets.
 
 # Ports of the channel in order
 ports = ["in", "out", "vref", "ibias", "clk", "vdd", "vss", "pre", "pz", "sum", "blr", "blrb", "blrf"]
@@ -7,13 +10,13 @@ ports = ["in", "out", "vref", "ibias", "clk", "vdd", "vss", "pre", "pz", "sum", 
 [devices]
 "cap_mim_m3_1 W=4.85 L=4.85" = 412
 "nfet_01v8 W=0.5 L=20" = 18
-"nfet_01v8 W=10 L=0.15" = 30
 "nfet_01v8 W=10 L=0.2" = 16
 "nfet_01v8 W=10 L=1" = 16
-"nfet_01v8 W=2 L=1" = 31
+"nfet_01v8 W=2 L=1" = 35
 "nfet_01v8 W=2 L=2" = 52
 "nfet_01v8 W=2 L=4" = 5
-"nfet_01v8 W=4 L=0.5" = 16
+"nfet_01v8 W=2.5 L=0.15" = 120
+"nfet_01v8 W=4 L=0.5" = 20
 "pfet_01v8 W=0.42 L=4" = 1
 "pfet_01v8 W=0.42 L=8" = 1
 "pfet_01v8 W=2 L=1" = 25
@@ -30,7 +33,7 @@ ports = ["in", "out", "vref", "ibias", "clk", "vdd", "vss", "pre", "pz", "sum", 
 # Pins on each port, by model, size and terminal
 [attached.in]
 "cap_mim_m3_1 W=4.85 L=4.85 c1" = 4
-"nfet_01v8 W=10 L=0.15 g" = 30
+"nfet_01v8 W=2.5 L=0.15 g" = 120
 "res_xhigh_po W=0.35 L=68 end" = 1
 [attached.out]
 "cap_mim_m3_1 W=4.85 L=4.85 c0" = 34
@@ -67,18 +70,18 @@ ports = ["in", "out", "vref", "ibias", "clk", "vdd", "vss", "pre", "pz", "sum", 
 [attached.vss]
 "cap_mim_m3_1 W=4.85 L=4.85 c1" = 260
 "nfet_01v8 W=0.5 L=20 b" = 18
-"nfet_01v8 W=10 L=0.15 b" = 30
-"nfet_01v8 W=10 L=0.15 s" = 30
 "nfet_01v8 W=10 L=0.2 b" = 16
 "nfet_01v8 W=10 L=1 b" = 16
 "nfet_01v8 W=10 L=1 s" = 16
-"nfet_01v8 W=2 L=1 b" = 31
+"nfet_01v8 W=2 L=1 b" = 35
 "nfet_01v8 W=2 L=1 s" = 26
 "nfet_01v8 W=2 L=2 b" = 52
 "nfet_01v8 W=2 L=2 s" = 50
 "nfet_01v8 W=2 L=4 b" = 5
 "nfet_01v8 W=2 L=4 s" = 3
-"nfet_01v8 W=4 L=0.5 b" = 16
+"nfet_01v8 W=2.5 L=0.15 b" = 120
+"nfet_01v8 W=2.5 L=0.15 s" = 120
+"nfet_01v8 W=4 L=0.5 b" = 20
 "res_xhigh_po W=0.35 L=53 body" = 7
 "res_xhigh_po W=0.35 L=68 body" = 25
 "res_xhigh_po W=0.69 L=8 body" = 32
@@ -102,7 +105,7 @@ ports = ["in", "out", "vref", "ibias", "clk", "vdd", "vss", "pre", "pz", "sum", 
 "pfet_01v8 W=2 L=2 d" = 1
 "res_xhigh_po W=0.35 L=68 end" = 1
 [attached.blrb]
-"nfet_01v8 W=2 L=1 d" = 2
+"nfet_01v8 W=2 L=1 d" = 4
 "nfet_01v8 W=2 L=1 g" = 2
 "pfet_01v8 W=2 L=1 d" = 1
 "res_xhigh_po W=0.69 L=8 end" = 1

@@ -48,7 +48,7 @@ POWER_UW = (380, 520)
 # Pins on the preamplifier's inner nets of the regulated cascode, as in the reference netlist
 BOOSTER_NETS = {
     "Xpreamp.gcn": {"nfet_01v8 W=10 L=0.2 g": 16, "nfet_01v8 W=10 L=1 d": 16, "pfet_01v8 W=0.42 L=8 d": 1},
-    "Xpreamp.d1": {"nfet_01v8 W=10 L=0.15 d": 30, "nfet_01v8 W=10 L=0.2 s": 16, "nfet_01v8 W=10 L=1 g": 16},
+    "Xpreamp.d1": {"nfet_01v8 W=2.5 L=0.15 d": 120, "nfet_01v8 W=10 L=0.2 s": 16, "nfet_01v8 W=10 L=1 g": 16},
 }
 
 
@@ -112,7 +112,7 @@ def test_device_counts_per_model_and_size(figures, reference):
     for name in sorted(set(figures["devices"]) | set(reference["devices"])):
         print(f"{name}: {figures['devices'].get(name, 0)} against {reference['devices'].get(name, 0)}")
     assert figures["devices"] == reference["devices"]
-    assert sum(figures["devices"].values()) == 817
+    assert sum(figures["devices"].values()) == 915
 
 
 @pytest.mark.parametrize("port", BLOCKS["gazlet_channel"].split())
@@ -156,8 +156,8 @@ def test_no_multiplier_above_one(netlist, writer):
 @pytest.mark.parametrize("change, key", [
     (lambda text: re.sub(r"^Xfeedback_resistor\[20\] .*\n", "", text, flags=re.M), "chains"),
     (lambda text: text.replace("Xfeedback_capacitor[1] pre in ", "Xfeedback_capacitor[1] in pre "), "attached"),
-    (lambda text: text.replace("Xinput[7] d1 in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=10",
-                               "Xinput[7] d1 in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=9"), "devices"),
+    (lambda text: text.replace("Xinput[7] d1 in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.5",
+                               "Xinput[7] d1 in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.4"), "devices"),
 ], ids=["segment dropped", "plates swapped", "width changed"])
 def test_comparison_sees_a_change(netlist, writer, reference, change, key):
     changed = change(netlist)
