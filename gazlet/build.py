@@ -11,6 +11,7 @@ from gazlet.benches import mos as mos_bench
 from gazlet.benches import pair as pair_bench
 from gazlet.benches import resistor as resistor_bench
 from gazlet.benches import switch as switch_bench
+from gazlet.blocks import channel as channel_layout
 from gazlet.primitives.mimcap import MimArray
 from gazlet.primitives.mirror import Mirror
 
@@ -54,6 +55,13 @@ def build(root):
 
     # Channel netlist and its bench decks
     schematics.build(root)
+
+    # Channel layout, from the same parameter file as its schematic
+    path = root / "gds" / f"{channel_layout.CELL}.gds"
+    drawing = channel_layout.draw(schematics.read_parameters(channel_layout.PARAMETERS))
+    drawing.write(path)
+    extent = drawing.extent()
+    print(f"drew {path}: {extent.width / 1000:.1f} x {extent.height / 1000:.1f} um", flush=True)
 
     # OTA netlist and its bench decks
     schematics.build(root, cell="gazlet_azota", parameters=schematics.BLOCKS / "azota.toml", benches="azota_")
