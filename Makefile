@@ -23,25 +23,29 @@ layouts: install cells
 cells:
 	$(PYTHON) -m gazlet.build --out build
 
-# Sign off every configuration, and fail when any of them fails
+# Sign off every configuration and the channel's schematic, and fail when any of them fails
 signoff: layouts
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; \
+	echo "== signoff run signoff/channel.toml -D view=-schematic"; \
+	signoff run signoff/channel.toml -D view=-schematic || status=1; \
 	exit $$status
 
 test: install
 	$(PYTHON) -m pytest -q
 
-# Run the channel's own checks on the built netlist, and fail when any of them fails
+# Run the channel's own checks on the built netlist and layout, and fail when any of them fails
 checks: layouts
 	@status=0; \
 	for check in $(CHECKS); do \
 		echo "== check $$check"; \
 		$(PYTHON) -m gazlet.checks.$$check || status=1; \
 	done; \
+	echo "== check guard"; \
+	$(PYTHON) -m gazlet.checks.guard build/gds/gazlet_channel.gds || status=1; \
 	exit $$status
 
 clean:

@@ -5,7 +5,8 @@ Readout channel
 charge-sensitive preamplifier integrates the charge, a pole-zero network and
 an inverting integrator shape it into a CR-RC pulse, and a baseline restorer
 (BLR) holds the output baseline at ``vref``. This page is the channel's user
-guide at schematic level. The layout is not drawn yet.
+guide. The layout is drawn from the project's primitives and signed off after
+extraction, and the schematic is held to the same rows.
 
 The channel follows the analog chain of "A Four Channels Frontend ASIC for
 the Readout of the Muon Drift Tubes of CMS Barrel", section 1.2, on a 1.8 V
@@ -138,7 +139,7 @@ schematic names each size as ``{name}``, and ``make cells`` netlists it with
 xschem into ``build/spice/gazlet_channel.spice`` and puts the numbers in. A
 repeated device is one vector instance per finger or segment, named after its
 parameter, and the build stops when the copies in the netlist differ from the
-count in the file. The layout generator will read the same file.
+count in the file. The layout generator reads the same file.
 
 .. list-table:: Main devices
    :header-rows: 1
@@ -304,86 +305,352 @@ those runs, and no check holds their figures. They explain the choices only.
   under the Rc load and the shaper amplifier's bandwidth add to the 35 ns of
   Rc·Cc. The peaking time is a stretch row and gates nothing.
 
-Figures on the schematic
-------------------------
+Layout
+------
 
-The figures below come from ``signoff run signoff/channel.toml`` on the
-schematic netlist, with the benches of the next section, as
-``build/signoff/channel/spec/table.md`` and ``values.csv`` give them. The
-offset without mismatch comes from ``signoff sim signoff/channel.toml
-baseline --schematic`` at each corner. No layout exists yet, so no figure
-includes extraction.
+``gazlet.blocks.channel`` draws the layout from ``gazlet/blocks/channel.toml``,
+the parameter file of the schematic, so that one number changes both views.
+``make cells`` writes it to ``build/gds/gazlet_channel.gds``. It places only
+the project's primitives, and every size it places is a point of the signed-off
+grid in ``signoff/primitives.toml``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 14 12 12 12 24
+   :widths: 34 66
+
+   * - part
+     - drawn as
+   * - input nfet
+     - one deep n-well island of 120 fingers of 2.5/0.15 µm, with its p-tap
+       ring, its n-well ring on ``vdd`` and its source bus joined to the
+       p-tap ring on ``vss``
+   * - other transistors
+     - MOS finger arrays. Devices that share a gate and a source share one
+       array, each with its own drain, so a mirror's reference and output
+       sit in one row of fingers.
+   * - shaper and buffer pairs
+     - common-centroid ABBA pairs, with their four end dummies also in the
+       schematic
+   * - Cf, Cc, Cs, the Miller capacitor, Cblr, Clp and the bias filters
+     - MiM arrays with their dummy rings. Cblr is two arrays of 10 x 10
+       units, because no side of an array may pass 16 units.
+   * - Rf, Rpz, Rc, Rs, Rb and Rlp
+     - segmented res_xhigh_po resistors with as many segments as the
+       schematic netlists
+
+.. figure:: channel_floorplan.png
+
+   Floorplan of ``gazlet_channel``, rendered from the GDS by
+   ``doc/scripts/floorplan.py``.
+
+The tiles stand in two rows with one routing channel between them. The
+bottom row follows the signal from ``in`` to ``out``: the input island, Cf and
+Rf at the left edge, then the preamplifier, the pole-zero network, Rc, the
+shaper's passives and its amplifier. The top row, turned over the channel,
+holds the bias with its filters and the BLR. Each pin rises on a met3 riser to
+met2 tracks in the channel, and no riser crosses a MiM array or a pair.
+
+Keep these points in mind when you change the layout.
+
+* ``in`` has a track of its own between two ``vss`` tracks, which run along
+  its whole length. Only the risers of the bottom row's left end cross it.
+* ``vdd`` and ``vss`` run on 4 µm tracks with 0.8 µm risers. With 0.3 µm
+  tracks the local supplies of the two halves of a mirror moved by tens of
+  millivolts after extraction.
+* The signal tracks keep 1 µm apart, the bottom row follows the signal, and
+  the MiM arrays of Cc and of the Miller capacitor have their top plate on
+  ``pz`` and on the shaper's first-stage output, so that the bottom plate,
+  with its larger capacitance to the substrate, sits on the driven node. An
+  earlier layout had 0.3 µm between tracks, Rc at the far end of the row and
+  these plates the other way round. Its ``pz`` carried 128 fF, 30 fF of them
+  from the ``pb`` track beside it, and its gain after extraction was
+  3.92 mV/fC at ss_hot, against 4.02 mV/fC now.
+
+Size and pins
+~~~~~~~~~~~~~
+
+The block is 710.5 µm wide and 189.4 µm high. ``signoff`` reports
+``gazlet_channel.area_um2`` as 134,570 µm², about 0.135 mm², above the design
+target of 0.1 mm². The bottom row leaves room above its short arrays that a
+second pass of the placement could fill.
+
+Every port is a labelled pin on met2, on the left end of its net's track in
+the routing channel. Positions are the label's, in µm from the cell's origin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - pin
+     - x
+     - y
+     - net
+   * - ``in``
+     - 30.21
+     - 80.58
+     - detector input
+   * - ``out``
+     - 501.63
+     - 100.98
+     - shaper output
+   * - ``vref``
+     - 600.34
+     - 99.68
+     - baseline reference
+   * - ``ibias``
+     - 262.11
+     - 95.78
+     - reference current
+   * - ``clk``
+     - 709.38
+     - 77.43
+     - auto-zero clock, a labelled piece of track with no device on it
+   * - ``vdd``
+     - 0.90
+     - 88.73
+     - supply, 4 µm track
+   * - ``vss``
+     - 30.21
+     - 77.43
+     - ground, 4 µm track
+   * - ``pre``
+     - 78.70
+     - 94.48
+     - probe
+   * - ``pz``
+     - 408.77
+     - 91.88
+     - probe
+   * - ``sum``
+     - 478.38
+     - 94.48
+     - probe
+   * - ``blr``
+     - 311.20
+     - 95.78
+     - probe
+   * - ``blrb``
+     - 562.79
+     - 93.18
+     - probe
+   * - ``blrf``
+     - 497.28
+     - 99.68
+     - probe
+
+Coupling to ``in``
+~~~~~~~~~~~~~~~~~~
+
+``python3 -m gazlet.checks.coupling NETLIST --from in --bound pre=0.5``
+prints the extracted capacitance from ``in`` to every other net, largest
+first, and exits 1 past the bound. CI prints the table without the bound after
+the channel's sign-off. On the netlist of the run of ``signoff/channel.toml``
+in the next section, ``build/signoff/channel/netlists/gazlet_channel.spice``,
+it prints these nets above 1 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - net
+     - fF
+     - where
+   * - ``vss``
+     - 49.24
+     - the shield tracks, the p-tap ring and the substrate
+   * - input device's drain
+     - 14.69
+     - gate poly beside the drain contacts of 120 fingers
+   * - ``vdd``
+     - 7.77
+     - the n-well ring around the island
+   * - a node of Rf
+     - 4.69
+     - the first segment of Rf under the ``in`` riser
+   * - ``pre``
+     - 1.04
+     - Cf's own array and one crossing
+
+The plan bounds the coupling from ``in`` to ``pre`` at 0.5 fF, and the
+layout misses it with 1.04 fF. The locked pending list has no row for this
+bound, so CI does not gate on it. Of that, 0.97 fF is the fringe between the two
+plates of Cf's own 2 x 2 array, the same figure that the extraction of the grid
+cell ``gazlet_mimcap_u4p85_2x2_g1`` gives between ``TOP_A`` and ``BOTTOM_A``
+in ``signoff run signoff/primitives.toml``. It adds about 0.5 % to Cf. The
+routing adds 0.07 fF, where the ``pre`` riser from Cf's top plate crosses the
+``in`` track.
+
+The hand figure of that crossing takes the 0.34 µm riser over the 0.3 µm
+track with the coefficients of Magic's ``sky130A.tech``: 86.19 aF/µm² of met3
+over met2 on 0.102 µm², 69.85 aF/µm on the riser's two edges over the track
+and 44.43 aF/µm on the track's two edges under the riser. That is 0.081 fF,
+against 0.07 fF extracted. Magic gives less because the ``vss`` tracks 1 µm
+to either side take part of the fringe.
+
+The guard ring check
+~~~~~~~~~~~~~~~~~~~~
+
+``python3 -m gazlet.checks.guard build/gds/gazlet_channel.gds`` finds the
+input gates from the layout's own connectivity to the ``in`` pin. It floods
+the net through poly, li, met1 to met4 and the MiM top plate and takes the
+poly of that net over diffusion as the gates. It exits 0 when every gate lies
+inside a closed p-tap ring and inside deep n-well with its n-well ring, 1 with
+a line for each missing part and gate, and 2 on a missing or unreadable file.
+CI runs it on the built channel, where it finds all 120 gates guarded.
+
+Faults
+~~~~~~
+
+``signoff/channel/layout.toml`` plants each fault in a copy of the project,
+rebuilds it with ``make cells``, and expects the named item to fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 50 32
+
+   * - fault
+     - patch
+     - must fail
+   * - ``cf_doubled``
+     - ``tests/faults/cf_doubled.patch`` doubles Cf to 8 units in the
+       parameter file and in the schematic's vector instance
+     - ``spec:gain``
+   * - ``guard_deleted``
+     - ``tests/faults/guard_deleted.patch`` draws the input nfet as a plain
+       array with its own tap, with no ring and no island
+     - the guard check, which prints ``p-tap ring missing``
+   * - ``pair_length``
+     - ``tests/faults/pair_length.patch`` draws device B of the two-finger
+       nfet pair, the buffer's, 20 nm short
+     - ``lvs``
+
+Figures before and after extraction
+-----------------------------------
+
+The figures below come from two runs on the layout and parameter file of
+this page: ``signoff run signoff/channel.toml -D view=-schematic`` on the
+schematic netlist, and ``signoff run signoff/channel.toml`` on the netlist
+that Magic extracts with resistance and capacitance. Both used the default
+solver in every bench and steps of at most 1 µs in the baseline bench. The
+benches now take KLU and 5 µs steps where the next section says, which moved
+the figures tried by about 2 % of their value and the ripple by up to a factor
+of two. ``build/signoff/channel/spec/values.csv`` and
+``build/signoff/channel-schematic/spec/values.csv`` hold each run's figures.
+The offset means count the samples that printed a value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 9 8 8 8 8 8 8 21
 
    * - row
      - limit
      - tt
      - ss_hot
      - ff_cold
+     - tt extracted
+     - ss_hot extracted
+     - ff_cold extracted
      - status
    * - gain (mV/fC)
      - 4 to 6
-     - 4.88
-     - 4.38
-     - 5.17
-     - met
+     - 4.87
+     - 4.29
+     - 5.44
+     - 4.51
+     - 4.02
+     - 4.94
+     - met; down 6 to 9 % after extraction
    * - ENC at 5 pF (e-)
      - 1200
-     - 917
-     - 1024
-     - 883
+     - 927
+     - 1079
+     - 815
+     - 920
+     - 1055
+     - 822
      - met, above the 1000 e- target at ss_hot
    * - INL (%)
      - 1
-     - 0.23
-     - 0.34
-     - 1.12
+     - 0.21
+     - 0.46
+     - 1.65
+     - 0.39
+     - 0.72
+     - 1.26
      - missed at ff_cold
    * - offset, mean of 40 samples (mV²)
      - 1
-     - 5.89
-     - 6.89
-     - 5.54
+     - 5.9
+     - 7.0
+     - 5.3
+     - 12.9
+     - 14.8
+     - 11.1
      - missed, until the auto-zeroed OTA is in
-   * - offset without mismatch (mV²)
-     - (none)
-     - 0.0007
-     - 0.0002
-     - 0.0066
-     - the fixed part, from the finite loop gain
    * - ripple (mV p-p)
      - 1
      - 0.0001
      - 0.00003
      - 0.0003
-     - met, with no auto-zero clock yet
+     - 0.0048
+     - 0.0033
+     - 0.0063
+     - met
    * - pileup (%)
      - ±5
-     - +1.72
-     - +0.86
-     - +2.75
-     - met, above the ±1.5 % target at tt and ff_cold
+     - +1.30
+     - +1.30
+     - +1.82
+     - −3.92
+     - +2.50
+     - −8.67
+     - met on the schematic, missed after extraction at ff_cold
    * - power (µW)
      - 500
      - 460
      - 464
      - 456
+     - 452
+     - 457
+     - 448
      - met
    * - ENC slope (e-/pF)
      - stretch
-     - 96
-     - 97
-     - 103
+     - 98
+     - 107
+     - 91
+     - 100
+     - 109
+     - 92
      - measured
    * - peaking time (ns)
      - stretch
      - 73
-     - 85
-     - 63
+     - 89
+     - 59
+     - 81
+     - 95
+     - 69
      - measured
+
+The channel is 134,572 µm² in that run (``gazlet_channel.area_um2``).
+
+Most rows move by less than a tenth of their margin. These move more.
+
+* **Gain** falls by 6 to 9 %, and its margin at ss_hot shrinks from 0.29 to
+  0.02 mV/fC. The layout adds 44 fF on ``pz``, 94 fF on ``sum``, 167 fF on
+  ``out`` and 220 fF on ``pre``, which slow the preamplifier and the shaper.
+  The peaking time grows by 7 to 10 ns with it.
+* **INL** rises at tt and ss_hot and falls at ff_cold, where it still misses.
+* **Offset** doubles. The extracted netlist orders its devices differently,
+  so each sample draws other mismatch values, and the row is dominated by
+  the mismatch of the one transconductor half without auto-zero.
+* **Ripple** grows from hundredths of a microvolt to a few microvolts, still
+  far below its limit, as the extracted supply and bias wiring settles.
+* **Pileup** moves by −5.2, +1.2 and −10.5 points at the three corners, and
+  misses at ff_cold. The cause is not found. The corner-dependent sign points
+  at the decay of ``pre`` rather than at a fixed pole-zero error.
+* **ENC slope** rises by about 1 %, and the ENC falls at ss_hot by about 2 %.
 
 The offset row fails as expected. The BLR is closed by one transconductor
 half without auto-zero, and its input offset of a few millivolts is the
@@ -393,8 +660,11 @@ In some mismatch samples ngspice settles on an operating point that no device
 can hold, with the resistor bodies at hundreds of volts. Every bench therefore
 starts its operating point from the port levels, with ``.options noopiter
 rshunt=1e15``, and checks that each run starts inside the rails. The baseline
-bench runs a sample again with a tighter servo bound when it does not. Seven
-of the 120 samples needed that.
+bench runs a sample again with a tighter servo bound when it does not. A few
+samples still stop at the first time point with ngspice's "Timestep too
+small" and give no value, 2 of 120 on the schematic and 1 of 120 after
+extraction in the runs above, which leaves the offset row in error rather
+than failed. It is open in ``signoff/pending`` either way.
 
 ENC budget
 ----------
@@ -476,6 +746,13 @@ period and then lets go.
        baseline
 
 The channel has no hold capacitor yet, so the noise bench adds no kT/C term.
+
+The pulse, linearity, pileup and baseline benches solve with KLU, which runs
+the extracted channel three to four times faster, and the baseline bench
+takes steps of at most 5 µs, because nothing in the channel switches yet. The
+noise bench keeps the default solver, because with KLU its transient on the
+extracted channel crawled at picosecond steps. A clocked OTA will need
+baseline steps that resolve its phase swaps.
 
 Own checks
 ----------

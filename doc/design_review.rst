@@ -12,10 +12,12 @@ were run as short behavioural studies under ``studies/review/``. The third
 covers the review of the changed channel plan (C1 to C3 and three minor
 findings).
 
-The channel and the auto-zeroed OTA are built at schematic level. Their
-benches run in ``signoff run signoff/channel.toml`` and
-``signoff run signoff/azota.toml`` at three corners, and their own checks run
-as ``make checks``. ``doc/channel.rst`` and ``doc/azota.rst`` give the
+The channel is drawn and signed off after extraction in ``signoff run
+signoff/channel.toml``, and ``signoff run signoff/channel.toml -D
+view=-schematic`` holds its schematic to the same rows. The auto-zeroed OTA is
+built at schematic level, and ``signoff run signoff/azota.toml`` runs its
+benches. Both run at three corners, and their own checks run as ``make
+checks``. ``doc/channel.rst`` and ``doc/azota.rst`` give the
 figures. The channel's BLR still uses one OTA half without auto-zero. A row
 whose test is not written names the part that will carry it and, where the
 locked pending list has one, its pending key.
@@ -300,9 +302,15 @@ gives the figures of each run.
      - The design is centred on simulated gain. Rs/Rc is 3.5, a regulated
        cascode raises the preamplifier's gain, and the input device is 300 µm
        rather than the noise optimum of about 860 µm, which keeps Cgg small.
-     - The ``gain`` row at three corners on the schematic, and
-       ``gazlet.checks.gain``, which holds the pulse gain at tt to the
-       chain's formula within 10 %. The formula models the preamplifier and
+     - The ``gain`` row at three corners on the schematic and on the
+       extracted layout, and ``gazlet.checks.gain``, which holds the pulse
+       gain at tt to the chain's formula within 10 %. After extraction the
+       gain is 4.02 mV/fC at ss_hot against 4.29 on the schematic, because
+       the layout adds capacitance on ``pz``, ``sum`` and ``out``. The layout
+       keeps ``pz`` short, its track 1 µm from the next, and the MiM bottom
+       plates on driven nodes, which took the extracted gain at ss_hot from
+       3.92 to 4.02 mV/fC in runs of an earlier layout (``doc/channel.rst``,
+       "Layout"). The formula models the preamplifier and
        the shaper amplifier device by device from the operating point. It
        shows that above about 4 MHz the regulated cascode falls back to a
        plain cascode of about 150 kΩ at ``pre``, which adds about a third
@@ -318,9 +326,16 @@ gives the figures of each run.
        capacitance: the preamplifier's finite open-loop gain lengthened the
        decay by up to 18 % and moved it with the corner, which the regulated
        cascode reduces.
-     - The ``pileup`` row at three corners on the schematic, with segmented
-       Rf and Rpz. It is met, and above the ±1.5 % target at tt and
-       ff/−20 °C.
+     - The ``pileup`` row at three corners on the schematic and on the
+       extracted layout, with segmented Rf and Rpz, and the coupling report
+       ``python3 -m gazlet.checks.coupling`` on the extracted netlist, which
+       CI prints after the channel's sign-off. The coupling from ``in`` to
+       ``pre`` is 1.04 fF and misses the 0.5 fF bound. Of it, 0.97 fF is the
+       fringe between the plates of Cf's own array, and 0.07 fF is the
+       routing. The locked pending list has no row for this bound, so CI
+       prints the table and does not gate on it. After extraction the pileup
+       row misses at ff/−20 °C with −8.67 % (−3.92 % at tt, +2.50 % at
+       ss/85 °C) and is open in ``signoff/pending``. Its cause is not found.
    * - C3
      - The standing current through Rpz and Rc moves ``out`` by about 21 mV,
        and a BLR loop gain of 100 left 0.2 to 0.4 mV of it. The OTA's gain

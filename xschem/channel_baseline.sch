@@ -45,6 +45,11 @@ C {code_shown.sym} 400 -560 0 0 {name=control only_toplevel=true value="* Baseli
 * body expression out of range in some mismatch samples, which ngspice reports as an error.
 * The shunts move the baseline by about 1 uV.
 .options noopiter rshunt=1e15
+
+* Solve with KLU. The extracted channel runs a sample about four times faster with it, for the
+* same figure (20.37744 against 20.37749 mV^2 in one sample). The noise bench keeps the default
+* solver, because with KLU its transient on the extracted channel crawled at picosecond steps.
+.options klu
 .nodeset v(in)=0.575 v(pre)=0.575 v(pz)=1.1 v(sum)=1.109 v(out)=1.1 v(blr)=1.261 v(blrf)=1.261 v(blrb)=1.246 v(ibias)=0.664
 
 * Bound the servo current, 1 mS about vref
@@ -58,8 +63,10 @@ let plausible = 0
 let offset_sq_mv2 = 0
 let ripple_mv_pp = 0
 
-* Run the servo for one clock period, then 300 us free
-tran 1u 350u 0 1u
+* Run the servo for one clock period, then 300 us free. Take steps of up to 5 us, because
+* nothing in the channel switches yet and the settling is smooth, and the extracted channel then
+* runs a sample 1.5 times faster. A clocked OTA needs steps that resolve its phase swaps.
+tran 1u 350u 0 5u
 
 * Check that the run starts inside the rails with out at vref
 let rail = v(vdd)[0]
@@ -78,7 +85,7 @@ foreach limit 10u 100n
   end
   alterparam servo_limit = $limit
   reset
-  tran 1u 350u 0 1u
+  tran 1u 350u 0 5u
   * Check that the run starts inside the rails with out at vref
   let rail = v(vdd)[0]
   let inside = abs(v(out)[0] - v(vref)[0]) lt 1m

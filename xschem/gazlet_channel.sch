@@ -71,8 +71,8 @@ C {lab_pin.sym} 440 1130 0 1 {name=l38 lab=pre,rpz[1:6]}
 C {lab_pin.sym} 440 1070 0 1 {name=l39 lab=rpz[1:6],pz}
 C {lab_pin.sym} 420 1100 0 0 {name=l40 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 1100 0 0 {name=coupling_capacitor[1:14] W=\{capacitor_side\} L=\{capacitor_side\} MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 640 1070 0 1 {name=l41 lab=pre}
-C {lab_pin.sym} 640 1130 0 1 {name=l42 lab=pz}
+C {lab_pin.sym} 640 1070 0 1 {name=l41 lab=pz}
+C {lab_pin.sym} 640 1130 0 1 {name=l42 lab=pre}
 C {sky130_fd_pr/res_xhigh_po.sym} 840 1100 0 0 {name=input_resistor[1:2] W=\{shaper_resistor_width\} L=\{shaper_resistor_length\} mult=1 model=res_xhigh_po spiceprefix=X}
 C {lab_pin.sym} 840 1130 0 1 {name=l43 lab=pz,rc[1:1]}
 C {lab_pin.sym} 840 1070 0 1 {name=l44 lab=rc[1:1],sum}

@@ -61,5 +61,5 @@ C {lab_pin.sym} 620 360 0 0 {name=l26 lab=nb}
 C {lab_pin.sym} 660 390 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 660 360 0 1 {name=l28 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 240 0 0 {name=miller[1:30] W=\{capacitor_side\} L=\{capacitor_side\} MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 900 210 0 1 {name=l29 lab=out}
-C {lab_pin.sym} 900 270 0 1 {name=l30 lab=s4}
+C {lab_pin.sym} 900 210 0 1 {name=l29 lab=s4}
+C {lab_pin.sym} 900 270 0 1 {name=l30 lab=out}

@@ -150,7 +150,7 @@ def tiles(values):
         t.mos(f"pcascode{part}", "p", v["pcascode_width"], v["pcascode_length"], t.alternating(["pre"], half),
               "vcpl", "d2", body="vdd")
     t.mim("feedback_capacitor", v["feedback_capacitor_units"], "pre", "in")
-    t.mim("coupling_capacitor", v["coupling_capacitor_units"], "pre", "pz")
+    t.mim("coupling_capacitor", v["coupling_capacitor_units"], "pz", "pre")
     t.resistor("feedback_resistor", v["feedback_resistor_width"], v["feedback_resistor_length"],
                v["feedback_resistor_segments"], "in", "pre")
     t.resistor("polezero_resistor", v["feedback_resistor_width"], v["polezero_resistor_length"],
@@ -168,7 +168,7 @@ def tiles(values):
               t.alternating(["st", "out"], half), "nbl", "vss")
     t.mos("shaper_driver", "p", v["shaper_driver_width"], v["shaper_driver_length"],
           t.alternating(["out"], v["shaper_driver_fingers"]), "s4", "vdd")
-    t.mim("miller", v["miller_units"], "out", "s4")
+    t.mim("miller", v["miller_units"], "s4", "out")
     t.mim("shaper_capacitor", v["shaper_capacitor_units"], "out", "sum")
     width, length = v["shaper_resistor_width"], v["shaper_resistor_length"]
     t.resistor("input_resistor", width, length, v["input_resistor_segments"], "pz", "sum")
@@ -210,24 +210,26 @@ def tiles(values):
 
 # Columns of each row from left to right, each from the row's outer edge in to the channel. A
 # MiM array or a pair, which draw met3 of their own, comes first in its column, so that no other
-# tile's riser crosses it.
+# tile's riser crosses it. The bottom row follows the signal from in to out, so that pz and sum,
+# whose capacitance to other nets divides the signal, stay short.
 BOTTOM = [
     ["input"],
     ["feedback_capacitor"],
     ["feedback_resistor"],
-    ["coupling_capacitor", "booster", "cascode"],
-    ["polezero_resistor"],
+    ["booster", "cascode"],
     ["pcascode1"],
     ["pcascode2"],
     ["load1", "booster_source"],
     ["load2"],
+    ["coupling_capacitor"],
+    ["polezero_resistor"],
+    ["input_resistor"],
+    ["shaper_capacitor", "shaper_sink1", "shaper_sink2"],
+    ["shaper_feedback"],
+    ["restorer_resistor"],
     ["shaper_pair"],
     ["shaper_mirror", "shaper_driver"],
     ["miller"],
-    ["shaper_capacitor", "shaper_sink1", "shaper_sink2"],
-    ["input_resistor"],
-    ["shaper_feedback"],
-    ["restorer_resistor"],
 ]
 TOP = [
     ["load_filter"],

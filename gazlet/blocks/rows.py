@@ -22,9 +22,10 @@ RISER_SPACE = 320
 SEARCH_STEP = 50
 
 # Channel tracks on met2, each wide enough for a via2 with its side enclosure, and the space
-# between tracks, which met2 next to a wide supply track needs
+# between tracks. Tracks run hundreds of um side by side, and at the 0.28 um that met2 next to
+# a wide supply track needs, pz took about 30 fF from its neighbour, so they keep 1 um apart.
 TRACK = 300
-TRACK_PITCH = 600
+TRACK_PITCH = 1300
 
 # Riser past the edge of its last track, which keeps the via2's met3 enclosure at the riser's end
 RISER_END = 100

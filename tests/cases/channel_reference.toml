@@ -1,7 +1,9 @@
 # Written by tests/cases/write_channel_reference.py from channel_reference3.spice
 # Edited since for the pair primitive's eight end dummies: four nfets of each pair size, their
 # bodies on vss and the two buffer output-side drains on blrb. Edited again for the input nfet
-# of 120 fingers of 2.5/0.15 um in place of 30 of 10/0.15 um, on the same nets.
+# of 120 fingers of 2.5/0.15 um in place of 30 of 10/0.15 um, on the same nets. Edited again
+# for the MiM plates turned over for the layout: Cc's top plate on pz and the Miller
+# capacitor's top plate on s4, so that out and pre carry their bottom plates.
 
 # Ports of the channel in order
 ports = ["in", "out", "vref", "ibias", "clk", "vdd", "vss", "pre", "pz", "sum", "blr", "blrb", "blrf"]
@@ -36,7 +38,8 @@ ports = ["in", "out", "vref", "ibias", "clk", "vdd", "vss", "pre", "pz", "sum", 
 "nfet_01v8 W=2.5 L=0.15 g" = 120
 "res_xhigh_po W=0.35 L=68 end" = 1
 [attached.out]
-"cap_mim_m3_1 W=4.85 L=4.85 c0" = 34
+"cap_mim_m3_1 W=4.85 L=4.85 c0" = 4
+"cap_mim_m3_1 W=4.85 L=4.85 c1" = 30
 "nfet_01v8 W=2 L=2 d" = 24
 "nfet_01v8 W=2 L=4 g" = 1
 "pfet_01v8 W=4 L=0.3 d" = 8
@@ -86,13 +89,14 @@ ports = ["in", "out", "vref", "ibias", "clk", "vdd", "vss", "pre", "pz", "sum", 
 "res_xhigh_po W=0.35 L=68 body" = 25
 "res_xhigh_po W=0.69 L=8 body" = 32
 [attached.pre]
-"cap_mim_m3_1 W=4.85 L=4.85 c0" = 18
+"cap_mim_m3_1 W=4.85 L=4.85 c0" = 4
+"cap_mim_m3_1 W=4.85 L=4.85 c1" = 14
 "nfet_01v8 W=10 L=0.2 d" = 16
 "pfet_01v8 W=4 L=1 d" = 64
 "res_xhigh_po W=0.35 L=53 end" = 1
 "res_xhigh_po W=0.35 L=68 end" = 1
 [attached.pz]
-"cap_mim_m3_1 W=4.85 L=4.85 c1" = 14
+"cap_mim_m3_1 W=4.85 L=4.85 c0" = 14
 "res_xhigh_po W=0.35 L=53 end" = 1
 "res_xhigh_po W=0.69 L=8 end" = 1
 [attached.sum]

@@ -133,6 +133,7 @@ def test_missing_netlist_exits_with_2(tmp_path):
     assert enc.main(["--netlist", str(tmp_path / "none.spice"), "--runs", str(tmp_path)]) == 2
 
 
+@pytest.mark.real
 def test_channel_enc_at_tt(tmp_path):
     """Run the check on the built channel netlist at tt."""
     start = time.monotonic()

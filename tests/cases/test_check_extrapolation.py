@@ -77,9 +77,9 @@ def test_timing_and_servo_match_the_baseline_bench(root):
     function = re.search(r'name=Bservo VAR=I FUNC="(.*?)"', text).group(1)
     assert extrapolation.SERVO.endswith(f"I = {function}")
     start = channel.start(extrapolation.START_LEVELS, extrapolation.START_OPTIONS)
-    assert " ".join(start) == " ".join(line for line in text.splitlines()
-                                                if line.startswith((".options", ".nodeset")))
-    assert f"tran 1u {extrapolation.WINDOWS[-1][1] * 1e6:g}u 0 1u" in text
+    bench = " ".join(line for line in text.splitlines() if line.startswith((".options", ".nodeset")))
+    assert " ".join(" ".join(start).split()) == " ".join(bench.split())
+    assert f"tran 1u {extrapolation.WINDOWS[-1][1] * 1e6:g}u 0 5u" in text
     for name, (begin, end) in zip(("first", "second", "third"), extrapolation.WINDOWS):
         assert f"meas tran {name} avg offset from={begin * 1e6:g}u to={end * 1e6:g}u" in text
     bend = re.search(r"abs\(bend\) (?:>|gt) (\S+) \* \(abs\(step_first\) \+ abs\(step_second\)\)\) and "
@@ -91,6 +91,7 @@ def test_missing_netlist_exits_with_2(tmp_path):
     assert extrapolation.main(["--netlist", str(tmp_path / "none.spice"), "--runs", str(tmp_path)]) == 2
 
 
+@pytest.mark.real
 def test_channel_extrapolation(tmp_path):
     """Run the check on the built channel netlist: one mismatch sample at tt."""
     start = time.monotonic()

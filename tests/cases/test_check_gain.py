@@ -73,6 +73,7 @@ def test_unknown_corner_exits_with_2(tmp_path):
     assert gain.main(["--corners", "nokit", "--runs", str(tmp_path)]) == 2
 
 
+@pytest.mark.real
 def test_channel_gain_at_tt(tmp_path):
     """Run the check on the built channel netlist at tt."""
     start = time.monotonic()

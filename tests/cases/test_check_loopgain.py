@@ -47,6 +47,7 @@ def test_missing_netlist_exits_with_2(tmp_path):
     assert loopgain.main(["--netlist", str(tmp_path / "none.spice"), "--runs", str(tmp_path)]) == 2
 
 
+@pytest.mark.real
 def test_channel_loop_gain(tmp_path):
     """Run the check on the built channel netlist at the three corners."""
     start = time.monotonic()

@@ -73,6 +73,7 @@ def test_missing_netlist_exits_with_2(tmp_path):
     assert startup.main(["--netlist", str(tmp_path / "none.spice"), "--runs", str(tmp_path)]) == 2
 
 
+@pytest.mark.real
 def test_channel_startup(tmp_path):
     """Run the check on the built channel netlist: three corners and both ends of the blr range."""
     start = time.monotonic()

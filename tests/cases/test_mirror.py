@@ -139,10 +139,10 @@ def test_limits_of_ratio_and_units_pass():
 
 
 def test_finger_count_limit_holds():
-    # 8 and 24 units take the array's 64 fingers, 8 and 32 units take 80
-    Mirror("test_mirror", "n", 2.0, 1.0, 3, reference_units=8)
+    # 8 and 56 units take the array's 128 fingers, 8 and 64 units take 144
+    Mirror("test_mirror", "n", 2.0, 1.0, 7, reference_units=8)
     with pytest.raises(ParameterError, match="fingers"):
-        Mirror("test_mirror", "n", 2.0, 1.0, 4, reference_units=8)
+        Mirror("test_mirror", "n", 2.0, 1.0, 8, reference_units=8)
 
 
 @pytest.mark.parametrize("name, value", [("type", "x"), ("kit", "nokit"), ("w", 0.965), ("w", 100.005), ("l", 0.1)])

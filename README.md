@@ -2,7 +2,7 @@
 
 gazlet is a Python package that draws SKY130 analog blocks from its own parameterised layout primitives. Each primitive is a Python function that draws a klayout.db cell and, from the same parameters but separate code, writes the matching SPICE subcircuit. Product chips take the signed-off cells from this library instead of redrawing them for every tapeout.
 
-The first release holds the primitives, a charge readout channel for capacitive sensors and the ping-pong auto-zeroed OTA of its baseline restorer. This version draws every primitive of the first release: the MOS finger array for nfet_01v8 and pfet_01v8, the interdigitated current mirror, the common-centroid ABBA differential pair, the charge-injection-cancelled switch, the p-tap and n-well guard rings, the unit MiM capacitor array with its dummy ring, the segmented res_xhigh_po resistor and the deep n-well island. `doc/primitives.rst` describes them. The readout channel and the auto-zeroed OTA exist at schematic level, drawn in xschem and held to their specifications at three corners before any layout. `doc/channel.rst` and `doc/azota.rst` are their user guides.
+The first release holds the primitives, a charge readout channel for capacitive sensors and the ping-pong auto-zeroed OTA of its baseline restorer. This version draws every primitive of the first release: the MOS finger array for nfet_01v8 and pfet_01v8, the interdigitated current mirror, the common-centroid ABBA differential pair, the charge-injection-cancelled switch, the p-tap and n-well guard rings, the unit MiM capacitor array with its dummy ring, the segmented res_xhigh_po resistor and the deep n-well island. `doc/primitives.rst` describes them. The readout channel is drawn from these primitives and signed off after extraction, and its schematic is held to the same rows. The auto-zeroed OTA exists at schematic level, drawn in xschem and held to its specification at three corners before any layout. `doc/channel.rst` and `doc/azota.rst` are their user guides.
 
 ## What you need
 
@@ -29,7 +29,7 @@ make        # install what is missing, build every layout and netlist, run signo
 make test   # run the tests
 ```
 
-`make checks` builds and then runs the own checks of the readout channel (gain, ENC, start-up, BLR loop gain and baseline extrapolation) and of the OTA (the kT/C source of its hold capacitor), which simulate the built netlists with the kit's models. `make layouts` installs what is missing and then builds. `make cells` only builds, with no install, and is the build that `signoff` runs in the copy where it plants a fault. Both write the GDS of every grid cell to `build/gds/`, its schematic to `build/spice/` and the bench decks to `build/bench/`. `make signoff` builds, then runs `signoff run` on each configuration in `signoff/`. Each run leaves its report in `build/signoff/NAME/report.json`.
+`make checks` builds and then runs the own checks of the readout channel (gain, ENC, start-up, BLR loop gain and baseline extrapolation, and the guard ring and deep n-well around its input device in the layout) and of the OTA (the kT/C source of its hold capacitor), which simulate the built netlists with the kit's models. `make layouts` installs what is missing and then builds. `make cells` only builds, with no install, and is the build that `signoff` runs in the copy where it plants a fault. Both write the GDS of every grid cell and of the readout channel to `build/gds/`, its schematic to `build/spice/` and the bench decks to `build/bench/`. `make signoff` builds, then runs `signoff run` on each configuration in `signoff/`. Each run leaves its report in `build/signoff/NAME/report.json`.
 
 ## Configurations
 
@@ -37,9 +37,9 @@ make test   # run the tests
 |---|---|
 | `signoff/primitives.toml` | every primitive grid cell: DRC, LVS, extraction and one bench per primitive kind |
 | `signoff/azota.toml` | the auto-zeroed OTA at schematic level: its benches at three corners and the offset row's 40 samples at each; the layout is not drawn yet |
-| `signoff/channel.toml` | the readout channel at schematic level: its benches at three corners and the offset row's 40 samples at each; the layout is not drawn yet |
+| `signoff/channel.toml` | the readout channel's layout: DRC, LVS, extraction with resistance and capacitance, its benches on the extracted netlist at three corners with the offset row's 40 samples at each, and its three faults. With `-D view=-schematic` it holds the schematic to the same rows and benches, and CI makes both runs |
 
-Each configuration includes its locked limits file, `signoff/NAME.limits.toml`, which is a copy of the project's specification and is never edited here. `signoff/pending` lists every row, cell and fault that is not met or not built yet, with its reason. CI prints it at the end of every run.
+Each configuration includes its locked limits file, `signoff/NAME.limits.toml`, which is a copy of the project's specification and is never edited here. The channel's configuration takes its benches from `signoff/channel/benches.toml`, and its library and faults from `signoff/channel/layout.toml`, or from `signoff/channel/layout-schematic.toml` in the schematic run. `signoff/pending` lists every row, cell and fault that is not met or not built yet, with its reason. CI prints it at the end of every run.
 
 ## Repository layout
 
@@ -52,7 +52,8 @@ Each configuration includes its locked limits file, `signoff/NAME.limits.toml`, 
 | `gazlet/benches/` | bench decks written for the grid, the kit's model lines for the project's own ngspice runs, and the 4kT/R noise sources of res_xhigh_po bodies |
 | `gazlet/build.py` | writes every layout, schematic and bench deck |
 | `gazlet/schematics.py` | netlists the xschem schematics and benches and puts in the sizes of the parameter file |
-| `gazlet/blocks/channel.toml`, `gazlet/blocks/azota.toml` | every size of the readout channel and of the OTA, for their schematics and their future layouts |
+| `gazlet/blocks/channel.toml`, `gazlet/blocks/azota.toml` | every size of the readout channel and of the OTA, for their schematics and layouts |
+| `gazlet/blocks/channel.py`, `gazlet/blocks/rows.py` | the readout channel's layout generator, and the rows of tiles and routing channel it places them in |
 | `gazlet/sizing/` | gm/ID tables of nfet_01v8 and pfet_01v8, input-device sizing and the ENC hand formula |
 | `xschem/` | the schematic cells and bench schematics of the channel and the OTA |
 | `gazlet/checks/` | the cut census, the channel's own checks (gain, ENC, start-up, BLR loop gain, baseline extrapolation) and the OTA's kT/C check, run by `make checks` |
@@ -69,7 +70,7 @@ Each configuration includes its locked limits file, `signoff/NAME.limits.toml`, 
 
 ## Tests
 
-`make test` runs pytest, which collects every test from `tests/cases/`. A test case and any input that the project writes for it live there. A file taken from elsewhere goes under `tests/fixtures/`, and a deliberate test bug goes under `tests/faults/` as a patch whose first lines say so. Neither folder exists until its first file does.
+`make test` runs pytest, which collects every test from `tests/cases/`. It leaves out the tests marked `real`, which run an own check on the built channel, because CI's check stage and `make checks` run the same checks. `python3 -m pytest -m real` runs them alone. A test case and any input that the project writes for it live there. A file taken from elsewhere goes under `tests/fixtures/`, and a deliberate test bug goes under `tests/faults/` as a patch whose first lines say so. Neither folder exists until its first file does.
 
 ## CI
 
