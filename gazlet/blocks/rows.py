@@ -2,8 +2,10 @@
 
 from dataclasses import dataclass, field
 
+import klayout.db as db
+
 from gazlet import tech
-from gazlet.layout import Box, Drawing, cut_array, pin, stack
+from gazlet.layout import Box, Drawing, cut_array, stack
 
 RULES = tech.RULES
 
@@ -94,16 +96,13 @@ class Row:
     drawing: Drawing
     risers: list = field(default_factory=list)
     top: int = 0
-    right: int = 0
     placed: dict = field(default_factory=dict)
 
 
 def pins(drawing):
     """Return each pin of a drawing as (label, metal, box), from its pin shapes and labels."""
     found = []
-    metal_of = {value: name for name, value in tech.PIN_LAYERS.items()}
     label_of = {value: name for name, value in tech.LABEL_LAYERS.items()}
-    import klayout.db as db
     for index in drawing.layout.layer_indexes():
         info = drawing.layout.get_info(index)
         metal = label_of.get((info.layer, info.datatype))
@@ -210,6 +209,7 @@ class RowBuilder:
         for attempt in range(SHIFTS):
             places = self.places.copy()
             column = Drawing(f"{self.row.drawing.name}_column")
+            column.placed = {}
             try:
                 risers, right, top = self.draw_column(column, tiles, x, places)
             except Collision as error:
@@ -221,11 +221,11 @@ class RowBuilder:
             self.row.placed.update(column.placed)
             self.row.risers.extend(risers)
             self.row.top = max(self.row.top, top)
-            self.row.right = max(self.row.right, right)
             return right
         raise RouteError(f"column {[tile.name for tile in tiles]} found no place in {SHIFTS} shifts: {last}")
 
     def draw_column(self, column, tiles, x, places):
+        """Draw a column's tiles and their ways to risers; return the risers, its right edge and its top."""
         risers = []
         y = 0
         right = x
@@ -235,7 +235,6 @@ class RowBuilder:
             dx = x + left_room - extent.left
             dy = y - extent.bottom
             copy_shapes(column, tile.drawing, dx, dy)
-            column.placed = getattr(column, "placed", {})
             column.placed[tile.name] = Box(extent.left + dx, extent.bottom + dy, extent.right + dx, extent.top + dy)
             risers.extend(access(column, tile, dx, dy, places, x))
             right = max(right, extent.right + dx)
@@ -250,7 +249,7 @@ class Collision(RouteError):
 
 def end_lifts(tile):
     """Return how many pins of a tile leave past its left and its right end."""
-    if tile.kind in ("mos",):
+    if tile.kind == "mos":
         labels = {label for label, _, _ in pins(tile.drawing)}
         return int("B" in labels and "B" in tile.nets), int("S" in labels and "S" in tile.nets)
     if tile.kind == "pair":
@@ -311,7 +310,7 @@ def access(column, tile, dx, dy, places, column_left):
             continue
 
         # Met1 buses by kind and label
-        if tile.kind == "mos" and label == "G" or tile.kind == "island" and label == "G":
+        if tile.kind in ("mos", "island") and label == "G":
             x = tab_place(column, box, places, owner, extent, width)
             places.take(x, width, owner)
             y = box.top - TAB_OVERLAP + MET1_PAD // 2
