@@ -648,8 +648,16 @@ Most rows move by less than a tenth of their margin. These move more.
 * **Ripple** grows from hundredths of a microvolt to a few microvolts, still
   far below its limit, as the extracted supply and bias wiring settles.
 * **Pileup** moves by −5.2, +1.2 and −10.5 points at the three corners, and
-  misses at ff_cold. The cause is not found. The corner-dependent sign points
-  at the decay of ``pre`` rather than at a fixed pole-zero error.
+  misses at ff_cold. The capacitance that the layout adds on ``pre``, 220 fF,
+  causes it. Exploratory runs of the pileup deck at ff_cold, not held in the
+  repository, on copies of that run's extracted netlist, each without the
+  capacitors on some nets, read +0.84 % without
+  those on ``pre``, against −7.24 % without those on ``pz``, −9.13 % without
+  those on ``sum`` and ``out`` and −10.04 % without those on ``in``. A single
+  Rpz cannot take the spread of 12.6 points over the corners into the ±5 %
+  window, so the repair is less capacitance on ``pre``. Its largest parts are
+  75 fF to ``vss``, 39 fF to the pfet cascode's gate and 28 fF to the input
+  device's drain.
 * **ENC slope** rises by about 1 %, and the ENC falls at ss_hot by about 2 %.
 
 The offset row fails as expected. The BLR is closed by one transconductor

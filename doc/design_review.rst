@@ -335,7 +335,9 @@ gives the figures of each run.
        routing. The locked pending list has no row for this bound, so CI
        prints the table and does not gate on it. After extraction the pileup
        row misses at ff/−20 °C with −8.67 % (−3.92 % at tt, +2.50 % at
-       ss/85 °C) and is open in ``signoff/pending``. Its cause is not found.
+       ss/85 °C) and is open in ``signoff/pending``. The extracted capacitance
+       on ``pre``, 220 fF, causes it (``doc/channel.rst``, "Figures before
+       and after extraction").
    * - C3
      - The standing current through Rpz and Rc moves ``out`` by about 21 mV,
        and a BLR loop gain of 100 left 0.2 to 0.4 mV of it. The OTA's gain
