@@ -532,9 +532,10 @@ this page: ``signoff run signoff/channel.toml -D view=-schematic`` on the
 schematic netlist, and ``signoff run signoff/channel.toml`` on the netlist
 that Magic extracts with resistance and capacitance. Both used the default
 solver in every bench and steps of at most 1 µs in the baseline bench. The
-benches now take KLU and 5 µs steps where the next section says, which moved
-the figures tried by about 2 % of their value and the ripple by up to a factor
-of two. ``build/signoff/channel/spec/values.csv`` and
+benches now take KLU and 5 µs steps where the next section says. On the
+extracted channel KLU left the pulse and linearity figures the same to six
+digits, and the 5 µs steps change the sampling of the ripple figure. CI's runs
+print the figures of the benches as they now stand. ``build/signoff/channel/spec/values.csv`` and
 ``build/signoff/channel-schematic/spec/values.csv`` hold each run's figures.
 The offset means count the samples that printed a value.
 
