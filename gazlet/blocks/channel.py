@@ -27,10 +27,6 @@ STUBS = ["clk"]
 # Space around the deep n-well island, past the kit's 4.5 um from deep n-well to other n-well
 ISLAND_CLEARANCE = 5000
 
-# Longest side of a MiM array, in units
-MIM_SIDE = 16
-
-
 def mim_shapes(units):
     """Return the (rows, columns) of each array for a capacitor of so many units.
 
@@ -42,14 +38,9 @@ def mim_shapes(units):
             continue
         each = units // parts
         rows = max(divisor for divisor in range(1, int(each ** 0.5) + 1) if each % divisor == 0)
-        if each // rows <= MIM_SIDE:
+        if each // rows <= mimcap.SIDES[1]:
             return [(rows, each // rows)] * parts
     raise ValueError(f"no MiM arrays hold {units} units")
-
-
-def size(value):
-    """Write a size in um as it appears in a cell name."""
-    return f"{value:g}".replace(".", "p")
 
 
 class Tiles:

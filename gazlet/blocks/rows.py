@@ -206,7 +206,7 @@ class RowBuilder:
 
     def add_column(self, tiles, x):
         """Place a column of tiles from the bottom up at x or to its right; return its right edge."""
-        for attempt in range(SHIFTS):
+        for _ in range(SHIFTS):
             places = self.places.copy()
             column = Drawing(f"{self.row.drawing.name}_column")
             column.placed = {}

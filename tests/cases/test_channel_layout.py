@@ -9,6 +9,7 @@ from gazlet import schematics, tech
 from gazlet.blocks import channel, rows
 from gazlet.blocks.rows import RISER, RISER_SPACE, SUPPLY_TRACK, TRACK, TRACK_PITCH, Places, RouteError
 from gazlet.layout import Box, Drawing, pin
+from gazlet.primitives import mimcap
 
 # Width of a riser wider than the usual one, such as a met3 strap's
 WIDE = 500
@@ -104,10 +105,10 @@ def test_mim_shapes_split_a_count(units, expected):
 
 
 def test_mim_shapes_keep_every_side_within_the_limit():
-    print(f"1 to 300 units: expect no side over {channel.MIM_SIDE} and every unit drawn", flush=True)
+    print(f"1 to 300 units: expect no side over {mimcap.SIDES[1]} and every unit drawn", flush=True)
     for units in range(1, 301):
         shapes = channel.mim_shapes(units)
-        assert all(1 <= side <= channel.MIM_SIDE for shape in shapes for side in shape), (units, shapes)
+        assert all(1 <= side <= mimcap.SIDES[1] for shape in shapes for side in shape), (units, shapes)
         assert sum(height * width for height, width in shapes) == units, (units, shapes)
 
 
