@@ -531,11 +531,9 @@ The figures below come from two runs on the layout and parameter file of
 this page: ``signoff run signoff/channel.toml -D view=-schematic`` on the
 schematic netlist, and ``signoff run signoff/channel.toml`` on the netlist
 that Magic extracts with resistance and capacitance. Both used the default
-solver in every bench and steps of at most 1 µs in the baseline bench. The
-benches now take KLU and 5 µs steps where the next section says. On the
-extracted channel KLU left the pulse and linearity figures the same to six
-digits, and the 5 µs steps change the sampling of the ripple figure. CI's runs
-print the figures of the benches as they now stand. ``build/signoff/channel/spec/values.csv`` and
+solver in every bench. The benches now take KLU where the next section says,
+and on the extracted channel that left the pulse, noise, linearity and pileup
+figures the same to four digits or more. ``build/signoff/channel/spec/values.csv`` and
 ``build/signoff/channel-schematic/spec/values.csv`` hold each run's figures.
 The offset means count the samples that printed a value.
 
@@ -757,11 +755,12 @@ period and then lets go.
 The channel has no hold capacitor yet, so the noise bench adds no kT/C term.
 
 The pulse, linearity, pileup and baseline benches solve with KLU, which runs
-the extracted channel three to four times faster, and the baseline bench
-takes steps of at most 5 µs, because nothing in the channel switches yet. The
-noise bench keeps the default solver, because with KLU its transient on the
-extracted channel crawled at picosecond steps. A clocked OTA will need
-baseline steps that resolve its phase swaps.
+the extracted channel three to four times faster. The noise bench keeps the
+default solver, because with KLU its transient on the extracted channel
+crawled at picosecond steps. The baseline bench keeps steps of at most 1 µs.
+With 5 µs steps a sample ran 1.5 times faster, but the extrapolated baseline
+of ``gazlet.checks.extrapolation`` then missed the settled one by 0.15 mV
+against its 0.05 mV bound.
 
 Own checks
 ----------

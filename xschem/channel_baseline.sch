@@ -63,10 +63,8 @@ let plausible = 0
 let offset_sq_mv2 = 0
 let ripple_mv_pp = 0
 
-* Run the servo for one clock period, then 300 us free. Take steps of up to 5 us, because
-* nothing in the channel switches yet and the settling is smooth, and the extracted channel then
-* runs a sample 1.5 times faster. A clocked OTA needs steps that resolve its phase swaps.
-tran 1u 350u 0 5u
+* Run the servo for one clock period, then 300 us free
+tran 1u 350u 0 1u
 
 * Check that the run starts inside the rails with out at vref
 let rail = v(vdd)[0]
@@ -85,7 +83,7 @@ foreach limit 10u 100n
   end
   alterparam servo_limit = $limit
   reset
-  tran 1u 350u 0 5u
+  tran 1u 350u 0 1u
   * Check that the run starts inside the rails with out at vref
   let rail = v(vdd)[0]
   let inside = abs(v(out)[0] - v(vref)[0]) lt 1m

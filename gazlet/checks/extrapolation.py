@@ -11,14 +11,11 @@ SEED = 1
 TOLERANCE = 0.05e-3
 
 # These follow the baseline bench, xschem/channel_baseline.sch, which lets its servo go after
-# one clock period and averages three whole periods 100 us apart, printed at 1 us.
+# one clock period and averages three whole periods 100 us apart at 1 us steps.
 PERIOD = 50e-6
 RELEASE = 50e-6
 STEP = 1e-6
 WINDOWS = ((100e-6, 150e-6), (200e-6, 250e-6), (300e-6, 350e-6))
-
-# Longest time step, as in the baseline bench
-LONGEST_STEP = 5e-6
 
 # Servo of the baseline bench, 1 mS about vref and bound at 1 uA
 SERVO = "Bservo 0 blr I = 'time < 50u ? servo_limit*tanh((v(out)-v(vref))*1m/servo_limit) : 0'"
@@ -51,7 +48,7 @@ def deck(corner, stop, clocked, seed=SEED):
              *channel.frame(clock=clocked, levels=START_LEVELS, options=START_OPTIONS),
              "* Servo of the baseline bench: holds out at vref through blr for one clock period",
              SERVO, SERVO_LIMIT]
-    commands = [f"tran {STEP:g} {stop:.9g} 0 {LONGEST_STEP:g}",
+    commands = [f"tran {STEP:g} {stop:.9g} 0 {STEP:g}",
                 *channel.levels(first=True),
                 "let offset = v(out) - v(vref)",
                 "let held_blr = v(blr)[0]", "print held_blr"]

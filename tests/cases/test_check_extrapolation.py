@@ -79,7 +79,7 @@ def test_timing_and_servo_match_the_baseline_bench(root):
     start = channel.start(extrapolation.START_LEVELS, extrapolation.START_OPTIONS)
     bench = " ".join(line for line in text.splitlines() if line.startswith((".options", ".nodeset")))
     assert " ".join(" ".join(start).split()) == " ".join(bench.split())
-    assert f"tran 1u {extrapolation.WINDOWS[-1][1] * 1e6:g}u 0 5u" in text
+    assert f"tran 1u {extrapolation.WINDOWS[-1][1] * 1e6:g}u 0 1u" in text
     for name, (begin, end) in zip(("first", "second", "third"), extrapolation.WINDOWS):
         assert f"meas tran {name} avg offset from={begin * 1e6:g}u to={end * 1e6:g}u" in text
     bend = re.search(r"abs\(bend\) (?:>|gt) (\S+) \* \(abs\(step_first\) \+ abs\(step_second\)\)\) and "
