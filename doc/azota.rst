@@ -105,7 +105,8 @@ Ports
      - reference current sunk by the block, 5 µA nominal
    * - ``vdd``, ``vss``
      - supply
-     - 1.8 V
+     - 1.8 V. At 1.62 V and ff/85 °C the open-loop gain at the channel's
+       operating point is far below 60 dB.
 
 The probe ports follow the functional ports in the subcircuit, so that
 benches can read the phases and hold nodes. Leave them open in a design.

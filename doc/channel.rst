@@ -70,7 +70,8 @@ Ports
      - auto-zero clock, CMOS levels, 20 kHz nominal; not connected yet
    * - ``vdd``, ``vss``
      - supply
-     - 1.8 V
+     - 1.8 V. At 1.62 V the channel does not hold its baseline at ff/85 °C
+       or at ss/−20 °C.
 
 The probe ports follow the functional ports in the subcircuit. Every resistor
 of the channel ends on a port or a probe port, so that a bench can put the

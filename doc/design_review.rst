@@ -64,7 +64,8 @@ row through the way it is printed.
        into a differentiator, so the fix is open again.
      - The channel's ``linearity`` bench from 1 to 100 fC at three corners.
        The crossings with 100 fC at ss/−20 °C and ff/85 °C
-       (``gazlet:crossings``) are not run yet.
+       (``gazlet:crossings``) fail at 1.62 V, where the channel does not
+       hold its baseline.
    * - S3
      - The idle half's output sat 20 to 50 mV from ``blr`` and shared charge
        with it at every ping-pong swap. ``out`` stepped by 2 to 7 mV each half
@@ -155,7 +156,7 @@ row through the way it is printed.
      - minor
      - ``vref`` moves to about 1.1 V with the new shaper. The OTA input pair
        sets its range, and both ends are run in the crossings.
-     - The crossings (``gazlet:crossings``), not run yet.
+     - The crossings (``gazlet:crossings``), which fail at 1.62 V.
    * - M3
      - ``signoff`` judges every value printed under a name, so a noise sweep
        that printed ``enc_e`` at 0, 5 and 10 pF would fail on the 10 pF value

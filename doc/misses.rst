@@ -137,6 +137,45 @@ P7 to P9 sit on nets that the benches hold at a source and that carry no
 current there, so no bench can see them. A cut deleted where it is the only
 one opens its net, and LVS fails.
 
+Failures at the corner crossings
+--------------------------------
+
+The sign-off runs each block at 1.8 V only, while the specification lets the
+supply fall to 1.62 V. At the crossings below, the schematics fail in ways
+that no run at the locked corners shows. Do not run either block from 1.62 V
+until these rows are gone. ``signoff/pending`` keeps ``gazlet:crossings`` open
+for them.
+
+Each run is ``signoff sim`` on the schematic at a locked corner's process,
+resistors and capacitors, with ``--at temp=T --at vdd=1.62``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 36 36
+
+   * - crossing
+     - block
+     - what fails
+     - run
+   * - ff, 85 °C, 1.62 V, res and cap low
+     - channel
+     - ``out`` rests 494 mV above ``vref``, and no charge from 1 to 100 fC
+       gives a pulse.
+     - ``pulse`` and ``linearity`` of ``signoff/channel.toml`` at
+       ``ff_cold``, ``temp=85``
+   * - ss, −20 °C, 1.62 V, res and cap high
+     - channel
+     - ``out`` rests 494 mV above ``vref``, and no charge from 1 to 100 fC
+       gives a pulse.
+     - ``pulse`` and ``linearity`` of ``signoff/channel.toml`` at
+       ``ss_hot``, ``temp=-20``
+   * - ff, 85 °C, 1.62 V, res and cap low
+     - OTA
+     - The open-loop gain at the channel's operating point is 40.4 dB
+       against the 60 dB row. At ss, −20 °C and 1.62 V the same run reads
+       62.3 dB.
+     - ``openloop`` of ``signoff/azota.toml`` at ``ff_cold``, ``temp=85``
+
 Adding a row
 ------------
 
