@@ -5,6 +5,8 @@ This list names each known way in which a wrong drawing of a gazlet cell
 still passes the sign-off. ``signoff/pending`` lists what is not met or not
 built yet, and this list covers what passes although it is wrong. CI prints
 both at the end of every run. Read them before you take a cell into a chip.
+It also names where a block fails outside the locked corners, and which test
+cases fail on the design as it stands.
 
 Each row says what is wrong in the drawing, which gates it passes, what
 stands in for the missing gate, and by how much the miss moves the sign-off
@@ -146,35 +148,34 @@ that no run at the locked corners shows. Do not run either block from 1.62 V
 until these rows are gone. ``signoff/pending`` keeps ``gazlet:crossings`` open
 for them.
 
-Each run is ``signoff sim`` on the schematic at a locked corner's process,
-resistors and capacitors, with ``--at temp=T --at vdd=1.62``.
+Each run takes a locked corner's process, resistors and capacitors and moves
+its temperature and supply, as in ``signoff sim signoff/channel.toml pulse
+--corner ff_cold --schematic --at temp=85 --at vdd=1.62``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 10 36 36
+   :widths: 24 10 34 32
 
    * - crossing
      - block
      - what fails
      - run
-   * - ff, 85 °C, 1.62 V, res and cap low
+   * - ff, 85 °C, res and cap low, and ss, −20 °C, res and cap high, both
+       at 1.62 V
      - channel
      - ``out`` rests 494 mV above ``vref``, and no charge from 1 to 100 fC
        gives a pulse.
      - ``pulse`` and ``linearity`` of ``signoff/channel.toml`` at
-       ``ff_cold``, ``temp=85``
-   * - ss, −20 °C, 1.62 V, res and cap high
-     - channel
-     - ``out`` rests 494 mV above ``vref``, and no charge from 1 to 100 fC
-       gives a pulse.
-     - ``pulse`` and ``linearity`` of ``signoff/channel.toml`` at
-       ``ss_hot``, ``temp=-20``
-   * - ff, 85 °C, 1.62 V, res and cap low
+       ``ff_cold`` with ``temp=85`` and at ``ss_hot`` with ``temp=-20``
+   * - ff, 85 °C, res and cap low, 1.62 V
      - OTA
      - The open-loop gain at the channel's operating point is 40.4 dB
-       against the 60 dB row. At ss, −20 °C and 1.62 V the same run reads
-       62.3 dB.
-     - ``openloop`` of ``signoff/azota.toml`` at ``ff_cold``, ``temp=85``
+       against the 60 dB row.
+     - ``openloop`` of ``signoff/azota.toml`` at ``ff_cold`` with
+       ``temp=85``
+
+At ss, −20 °C and 1.62 V the OTA's ``openloop`` run reads 62.3 dB, which
+meets the row.
 
 Adding a row
 ------------
